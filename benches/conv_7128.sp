@@ -1,0 +1,19 @@
+* conv_7128: chain conversion gain, RF 7128 MHz at -40 dBm, LO 7392 MHz
+vsupply vdd 0 {vdd}
+iref vdd ref 50u
+xrf rf_in rfsource f=7128e6 dbm=-40
+xlo lo_p lo_n losource f=7392e6
+xload if_p if_n ifload
+xdut vdd 0 ref rf_in lo_p lo_n if_p if_n lofem
+
+.control
+set num_threads=1
+save v(rf_in) v(if_p) v(if_n)
+* 1280 points an IF period, so four IF periods are exactly 5120 samples
+tran 2.959280303p 45.5n 29n 2.959280303p
+let vrf = v(rf_in)
+let vif = v(if_p) - v(if_n)
+linearize vrf vif
+wrdata conv.txt vrf vif
+.endc
+.end

@@ -1,0 +1,1 @@
+"""LOFEM measurement tools and behavioural model."""

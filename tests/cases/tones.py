@@ -1,0 +1,20 @@
+"""Synthetic records in the layout that the conversion benches write."""
+
+import numpy as np
+
+IF_HZ = 264e6
+# 1280 samples an IF period, as the benches resample
+STEP = 1 / (IF_HZ * 1280)
+
+
+def write_record(path, rf_lines, if_lines, start=0.0, stop=48e-9, step=STEP, jitter=0.0):
+    """rf_lines and if_lines are lists of (frequency in Hz, peak volts)."""
+    time = np.arange(start, stop + step / 2, step)
+    if jitter:
+        time = time + jitter * step * np.sin(np.arange(len(time)))
+    rf = sum(amplitude * np.sin(2 * np.pi * frequency * time) for frequency, amplitude in rf_lines)
+    intermediate = sum(amplitude * np.cos(2 * np.pi * frequency * time) for frequency, amplitude in if_lines)
+    with open(path, "w") as handle:
+        for row in zip(time, rf + 0 * time, time, intermediate + 0 * time):
+            handle.write(" %.9e %.9e %.9e %.9e\n" % row)
+    return path

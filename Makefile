@@ -13,7 +13,7 @@ netlists: $(NETLISTS)
 
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
-	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o build/xschem -N $*.spice $<
+	xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' --rcfile $(XSCHEMRC) -o build/xschem -N $*.spice $<
 	@test -s $@ || { echo "netlisting $< failed"; exit 1; }
 
 chain: netlists

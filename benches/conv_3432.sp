@@ -1,4 +1,8 @@
 * conv_3432: chain conversion gain, RF 3432 MHz at -40 dBm, LO 3696 MHz
+.include ../spice/coil.spice
+.include ../spice/lofem.spice
+.include sources.spice
+
 vsupply vdd 0 {vdd}
 iref vdd ref 50u
 xrf rf_in rfsource f=3432e6 dbm=-40

@@ -1,4 +1,8 @@
 * conv_5544: chain conversion gain, RF 5544 MHz at -40 dBm, LO 5808 MHz
+.include ../spice/coil.spice
+.include ../spice/lofem.spice
+.include sources.spice
+
 vsupply vdd 0 {vdd}
 iref vdd ref 50u
 xrf rf_in rfsource f=5544e6 dbm=-40

@@ -1,4 +1,8 @@
 * conv_7128: chain conversion gain, RF 7128 MHz at -40 dBm, LO 7392 MHz
+.include ../spice/coil.spice
+.include ../spice/lofem.spice
+.include sources.spice
+
 vsupply vdd 0 {vdd}
 iref vdd ref 50u
 xrf rf_in rfsource f=7128e6 dbm=-40

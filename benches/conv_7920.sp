@@ -1,4 +1,8 @@
 * conv_7920: chain conversion gain, RF 7920 MHz at -40 dBm, LO 8184 MHz
+.include ../spice/coil.spice
+.include ../spice/lofem.spice
+.include sources.spice
+
 vsupply vdd 0 {vdd}
 iref vdd ref 50u
 xrf rf_in rfsource f=7920e6 dbm=-40

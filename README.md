@@ -13,7 +13,7 @@ LOFEM is a receiver front-end IP for a UWB radio on IHP SG13G2. It takes a singl
 
 ## Status and results
 
-The chain is not assembled yet. The IF buffer and the bias generator exist as schematics, and the LNA, balun, mixer and CMFB do not, so no conversion-gain row has a figure and `signoff run` ends in SIGNOFF OPEN. Every unmet row and every part not built yet is listed in `signoff/pending` with its reason.
+The whole chain exists as first-cut schematics and converts at every corner. `signoff run` ends in SIGNOFF OPEN, because several rows have no bench yet. Every unmet row and every part not built yet is listed in `signoff/pending` with its reason.
 
 The only block figures so far come from the schematic block benches run while designing, outside the project's configuration, at each corner:
 

@@ -1,0 +1,120 @@
+* bias_op: bias branch currents and outputs after a supply ramp, every block attached
+.include ../spice/coil.spice
+.include ../spice/lofem.spice
+.include sources.spice
+
+vsupply vdd 0 pwl(0 0 100n {vdd})
+iref vdd ref pwl(0 0 100n 50u)
+xrf rf_in rfsource f=7128e6 dbm=-300
+xlo lo_p lo_n losource f=7392e6 dbm=-300
+xload if_p if_n ifload
+xdut vdd 0 ref rf_in lo_p lo_n if_p if_n lofem
+
+.control
+set num_threads=1
+save @n.xdut.xcore.xbias.xmnref.nsg13_lv_nmos[ids] @n.xdut.xcore.xbias.xmnp.nsg13_lv_nmos[ids] @n.xdut.xcore.xbias.xmncm.nsg13_lv_nmos[ids] @n.xdut.xcore.xbias.xmpref.nsg13_lv_pmos[ids] @n.xdut.xcore.xbias.xmp1.nsg13_lv_pmos[ids] @n.xdut.xcore.xbias.xmp2.nsg13_lv_pmos[ids] @n.xdut.xcore.xbias.xmp3.nsg13_lv_pmos[ids] @n.xdut.xcore.xbias.xmp4.nsg13_lv_pmos[ids] @n.xdut.xcore.xbias.xmp5.nsg13_lv_pmos[ids] @n.xdut.xcore.xbias.xmp6.nsg13_lv_pmos[ids] @n.xdut.xcore.xbias.xmp7.nsg13_lv_pmos[ids] @n.xdut.xcore.xbias.xmp8.nsg13_lv_pmos[ids] @n.xdut.xcore.xbias.xmp9.nsg13_lv_pmos[ids]
++ v(xdut.xcore.vb1) v(xdut.xcore.vb2) v(xdut.xcore.vbsf) v(xdut.xcore.vbcg) v(xdut.xcore.vbsink) v(xdut.xcore.vbgm) v(xdut.vblo) v(xdut.xcore.vcm) v(xdut.xcore.ibcmfb) v(xdut.xcore.vbbuf)
+
+* the slowest node is the PMOS mirror gate, about 10 pF, so 2 us covers settling
+tran 1n 2u 0 1n
+
+* each branch over the last 100 ns, and its drift from 400 ns earlier
+let worst_error = 0
+let worst_drift = 0
+meas tran ref_now avg @n.xdut.xcore.xbias.xmnref.nsg13_lv_nmos[ids] from=1.9u to=2u
+meas tran ref_early avg @n.xdut.xcore.xbias.xmnref.nsg13_lv_nmos[ids] from=1.5u to=1.6u
+let ref_ua = ref_now*1e6
+let worst_error = max(worst_error, abs(ref_ua/50 - 1)*100)
+let worst_drift = max(worst_drift, abs(ref_now/ref_early - 1)*100)
+print ref_ua
+meas tran pmos_feed_now avg @n.xdut.xcore.xbias.xmnp.nsg13_lv_nmos[ids] from=1.9u to=2u
+meas tran pmos_feed_early avg @n.xdut.xcore.xbias.xmnp.nsg13_lv_nmos[ids] from=1.5u to=1.6u
+let pmos_feed_ua = pmos_feed_now*1e6
+let worst_error = max(worst_error, abs(pmos_feed_ua/20 - 1)*100)
+let worst_drift = max(worst_drift, abs(pmos_feed_now/pmos_feed_early - 1)*100)
+print pmos_feed_ua
+meas tran vcm_leg_now avg @n.xdut.xcore.xbias.xmncm.nsg13_lv_nmos[ids] from=1.9u to=2u
+meas tran vcm_leg_early avg @n.xdut.xcore.xbias.xmncm.nsg13_lv_nmos[ids] from=1.5u to=1.6u
+let vcm_leg_ua = vcm_leg_now*1e6
+let worst_error = max(worst_error, abs(vcm_leg_ua/20 - 1)*100)
+let worst_drift = max(worst_drift, abs(vcm_leg_now/vcm_leg_early - 1)*100)
+print vcm_leg_ua
+meas tran pmos_diode_now avg @n.xdut.xcore.xbias.xmpref.nsg13_lv_pmos[ids] from=1.9u to=2u
+meas tran pmos_diode_early avg @n.xdut.xcore.xbias.xmpref.nsg13_lv_pmos[ids] from=1.5u to=1.6u
+let pmos_diode_ua = pmos_diode_now*1e6
+let worst_error = max(worst_error, abs(pmos_diode_ua/20 - 1)*100)
+let worst_drift = max(worst_drift, abs(pmos_diode_now/pmos_diode_early - 1)*100)
+print pmos_diode_ua
+meas tran vb1_now avg @n.xdut.xcore.xbias.xmp1.nsg13_lv_pmos[ids] from=1.9u to=2u
+meas tran vb1_early avg @n.xdut.xcore.xbias.xmp1.nsg13_lv_pmos[ids] from=1.5u to=1.6u
+let vb1_ua = vb1_now*1e6
+let worst_error = max(worst_error, abs(vb1_ua/20 - 1)*100)
+let worst_drift = max(worst_drift, abs(vb1_now/vb1_early - 1)*100)
+print vb1_ua
+meas tran vb2_now avg @n.xdut.xcore.xbias.xmp2.nsg13_lv_pmos[ids] from=1.9u to=2u
+meas tran vb2_early avg @n.xdut.xcore.xbias.xmp2.nsg13_lv_pmos[ids] from=1.5u to=1.6u
+let vb2_ua = vb2_now*1e6
+let worst_error = max(worst_error, abs(vb2_ua/20 - 1)*100)
+let worst_drift = max(worst_drift, abs(vb2_now/vb2_early - 1)*100)
+print vb2_ua
+meas tran vbsf_now avg @n.xdut.xcore.xbias.xmp3.nsg13_lv_pmos[ids] from=1.9u to=2u
+meas tran vbsf_early avg @n.xdut.xcore.xbias.xmp3.nsg13_lv_pmos[ids] from=1.5u to=1.6u
+let vbsf_ua = vbsf_now*1e6
+let worst_error = max(worst_error, abs(vbsf_ua/20 - 1)*100)
+let worst_drift = max(worst_drift, abs(vbsf_now/vbsf_early - 1)*100)
+print vbsf_ua
+meas tran vbsink_now avg @n.xdut.xcore.xbias.xmp4.nsg13_lv_pmos[ids] from=1.9u to=2u
+meas tran vbsink_early avg @n.xdut.xcore.xbias.xmp4.nsg13_lv_pmos[ids] from=1.5u to=1.6u
+let vbsink_ua = vbsink_now*1e6
+let worst_error = max(worst_error, abs(vbsink_ua/20 - 1)*100)
+let worst_drift = max(worst_drift, abs(vbsink_now/vbsink_early - 1)*100)
+print vbsink_ua
+meas tran vbbuf_now avg @n.xdut.xcore.xbias.xmp5.nsg13_lv_pmos[ids] from=1.9u to=2u
+meas tran vbbuf_early avg @n.xdut.xcore.xbias.xmp5.nsg13_lv_pmos[ids] from=1.5u to=1.6u
+let vbbuf_ua = vbbuf_now*1e6
+let worst_error = max(worst_error, abs(vbbuf_ua/20 - 1)*100)
+let worst_drift = max(worst_drift, abs(vbbuf_now/vbbuf_early - 1)*100)
+print vbbuf_ua
+meas tran vbcg_now avg @n.xdut.xcore.xbias.xmp6.nsg13_lv_pmos[ids] from=1.9u to=2u
+meas tran vbcg_early avg @n.xdut.xcore.xbias.xmp6.nsg13_lv_pmos[ids] from=1.5u to=1.6u
+let vbcg_ua = vbcg_now*1e6
+let worst_error = max(worst_error, abs(vbcg_ua/20 - 1)*100)
+let worst_drift = max(worst_drift, abs(vbcg_now/vbcg_early - 1)*100)
+print vbcg_ua
+meas tran vbgm_now avg @n.xdut.xcore.xbias.xmp7.nsg13_lv_pmos[ids] from=1.9u to=2u
+meas tran vbgm_early avg @n.xdut.xcore.xbias.xmp7.nsg13_lv_pmos[ids] from=1.5u to=1.6u
+let vbgm_ua = vbgm_now*1e6
+let worst_error = max(worst_error, abs(vbgm_ua/20 - 1)*100)
+let worst_drift = max(worst_drift, abs(vbgm_now/vbgm_early - 1)*100)
+print vbgm_ua
+meas tran vblo_now avg @n.xdut.xcore.xbias.xmp8.nsg13_lv_pmos[ids] from=1.9u to=2u
+meas tran vblo_early avg @n.xdut.xcore.xbias.xmp8.nsg13_lv_pmos[ids] from=1.5u to=1.6u
+let vblo_ua = vblo_now*1e6
+let worst_error = max(worst_error, abs(vblo_ua/20 - 1)*100)
+let worst_drift = max(worst_drift, abs(vblo_now/vblo_early - 1)*100)
+print vblo_ua
+meas tran ibcmfb_now avg @n.xdut.xcore.xbias.xmp9.nsg13_lv_pmos[ids] from=1.9u to=2u
+meas tran ibcmfb_early avg @n.xdut.xcore.xbias.xmp9.nsg13_lv_pmos[ids] from=1.5u to=1.6u
+let ibcmfb_ua = ibcmfb_now*1e6
+let worst_error = max(worst_error, abs(ibcmfb_ua/20 - 1)*100)
+let worst_drift = max(worst_drift, abs(ibcmfb_now/ibcmfb_early - 1)*100)
+print ibcmfb_ua
+
+* the bias cell's own supply current: reference, PMOS mirror and the vcm resistor
+let bias_supply_ua = (50u + vcm_leg_now + pmos_diode_now + vb1_now + vb2_now + vbsf_now + vbsink_now + vbbuf_now + vbcg_now + vbgm_now + vblo_now + ibcmfb_now)*1e6
+let worst_branch_error_pct = worst_error
+let settling_drift_pct = worst_drift
+print bias_supply_ua worst_branch_error_pct settling_drift_pct
+
+meas tran vb1_v avg v(xdut.xcore.vb1) from=1.9u to=2u
+meas tran vb2_v avg v(xdut.xcore.vb2) from=1.9u to=2u
+meas tran vbsf_v avg v(xdut.xcore.vbsf) from=1.9u to=2u
+meas tran vbcg_v avg v(xdut.xcore.vbcg) from=1.9u to=2u
+meas tran vbsink_v avg v(xdut.xcore.vbsink) from=1.9u to=2u
+meas tran vbgm_v avg v(xdut.xcore.vbgm) from=1.9u to=2u
+meas tran vblo_v avg v(xdut.vblo) from=1.9u to=2u
+meas tran vcm_v avg v(xdut.xcore.vcm) from=1.9u to=2u
+meas tran ibcmfb_v avg v(xdut.xcore.ibcmfb) from=1.9u to=2u
+meas tran vbbuf_v avg v(xdut.xcore.vbbuf) from=1.9u to=2u
+.endc
+.end

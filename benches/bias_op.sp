@@ -12,7 +12,7 @@ xdut vdd 0 ref rf_in lo_p lo_n if_p if_n lofem
 
 .control
 set num_threads=1
-save @n.xdut.xcore.xbias.xmnref.nsg13_lv_nmos[ids] @n.xdut.xcore.xbias.xmnp.nsg13_lv_nmos[ids] @n.xdut.xcore.xbias.xmncm.nsg13_lv_nmos[ids] @n.xdut.xcore.xbias.xmpref.nsg13_lv_pmos[ids] @n.xdut.xcore.xbias.xmp1.nsg13_lv_pmos[ids] @n.xdut.xcore.xbias.xmp2.nsg13_lv_pmos[ids] @n.xdut.xcore.xbias.xmp3.nsg13_lv_pmos[ids] @n.xdut.xcore.xbias.xmp4.nsg13_lv_pmos[ids] @n.xdut.xcore.xbias.xmp5.nsg13_lv_pmos[ids] @n.xdut.xcore.xbias.xmp6.nsg13_lv_pmos[ids] @n.xdut.xcore.xbias.xmp7.nsg13_lv_pmos[ids] @n.xdut.xcore.xbias.xmp8.nsg13_lv_pmos[ids] @n.xdut.xcore.xbias.xmp9.nsg13_lv_pmos[ids]
+save @n.xdut.xcore.xbias.xmnref.nsg13_lv_nmos[ids] @n.xdut.xcore.xbias.xmnp.nsg13_lv_nmos[ids] @n.xdut.xcore.xbias.xmncm.nsg13_lv_nmos[ids] @n.xdut.xcore.xbias.xmpref.nsg13_lv_pmos[ids] @n.xdut.xcore.xbias.xmp1.nsg13_lv_pmos[ids] @n.xdut.xcore.xbias.xmp2.nsg13_lv_pmos[ids] @n.xdut.xcore.xbias.xmp3.nsg13_lv_pmos[ids] @n.xdut.xcore.xbias.xmp4.nsg13_lv_pmos[ids] @n.xdut.xcore.xbias.xmp4b.nsg13_lv_pmos[ids] @n.xdut.xcore.xbias.xmnbuf.nsg13_lv_nmos[ids] @n.xdut.xcore.xbias.xmp6.nsg13_lv_pmos[ids] @n.xdut.xcore.xbias.xmp7.nsg13_lv_pmos[ids] @n.xdut.xcore.xbias.xmp8.nsg13_lv_pmos[ids] @n.xdut.xcore.xbias.xmp9.nsg13_lv_pmos[ids]
 + v(xdut.xcore.vb1) v(xdut.xcore.vb2) v(xdut.xcore.vbsf) v(xdut.xcore.vbcg) v(xdut.xcore.vbsink) v(xdut.xcore.vbgm) v(xdut.vblo) v(xdut.xcore.vcm) v(xdut.xcore.ibcmfb) v(xdut.xcore.vbbuf)
 
 * the slowest node is the PMOS mirror gate, about 10 pF, so 2 us covers settling
@@ -63,14 +63,19 @@ let vbsf_ua = vbsf_now*1e6
 let worst_error = max(worst_error, abs(vbsf_ua/20 - 1)*100)
 let worst_drift = max(worst_drift, abs(vbsf_now/vbsf_early - 1)*100)
 print vbsf_ua
-meas tran vbsink_now avg @n.xdut.xcore.xbias.xmp4.nsg13_lv_pmos[ids] from=1.9u to=2u
-meas tran vbsink_early avg @n.xdut.xcore.xbias.xmp4.nsg13_lv_pmos[ids] from=1.5u to=1.6u
+* vbsink takes two 20 uA units
+meas tran vbsink_a_now avg @n.xdut.xcore.xbias.xmp4.nsg13_lv_pmos[ids] from=1.9u to=2u
+meas tran vbsink_b_now avg @n.xdut.xcore.xbias.xmp4b.nsg13_lv_pmos[ids] from=1.9u to=2u
+meas tran vbsink_a_early avg @n.xdut.xcore.xbias.xmp4.nsg13_lv_pmos[ids] from=1.5u to=1.6u
+meas tran vbsink_b_early avg @n.xdut.xcore.xbias.xmp4b.nsg13_lv_pmos[ids] from=1.5u to=1.6u
+let vbsink_now = vbsink_a_now + vbsink_b_now
+let vbsink_early = vbsink_a_early + vbsink_b_early
 let vbsink_ua = vbsink_now*1e6
-let worst_error = max(worst_error, abs(vbsink_ua/20 - 1)*100)
+let worst_error = max(worst_error, abs(vbsink_ua/40 - 1)*100)
 let worst_drift = max(worst_drift, abs(vbsink_now/vbsink_early - 1)*100)
 print vbsink_ua
-meas tran vbbuf_now avg @n.xdut.xcore.xbias.xmp5.nsg13_lv_pmos[ids] from=1.9u to=2u
-meas tran vbbuf_early avg @n.xdut.xcore.xbias.xmp5.nsg13_lv_pmos[ids] from=1.5u to=1.6u
+meas tran vbbuf_now avg @n.xdut.xcore.xbias.xmnbuf.nsg13_lv_nmos[ids] from=1.9u to=2u
+meas tran vbbuf_early avg @n.xdut.xcore.xbias.xmnbuf.nsg13_lv_nmos[ids] from=1.5u to=1.6u
 let vbbuf_ua = vbbuf_now*1e6
 let worst_error = max(worst_error, abs(vbbuf_ua/20 - 1)*100)
 let worst_drift = max(worst_drift, abs(vbbuf_now/vbbuf_early - 1)*100)

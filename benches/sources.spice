@@ -1,18 +1,18 @@
 * bench sources: RF and LO through 50 ohm with pad estimates, IF load
 
 * RF from 50 ohm at the given available power
-.subckt rfsource out f=7128e6 dbm=-40
+.subckt rfsource out f=7128e6 dbm=-40 delay=0
 .param vopen = {2*sqrt(2*50*1e-3*pwr(10, dbm/10))}
-vsource open 0 dc 0 sin(0 {vopen} {f})
+vsource open 0 dc 0 sin(0 {vopen} {f} {delay})
 rsource open out 50
 cpad out 0 50f
 .ends rfsource
 
 * LO, differential from two 50 ohm sources, no on-chip termination
-.subckt losource p n f=7392e6 dbm=0
+.subckt losource p n f=7392e6 dbm=0 delay=0
 .param vside = {sqrt(8*100*1e-3*pwr(10, dbm/10))/2}
-vpositive openp 0 dc 0 sin(0 {vside} {f})
-vnegative openn 0 dc 0 sin(0 {-vside} {f})
+vpositive openp 0 dc 0 sin(0 {vside} {f} {delay})
+vnegative openn 0 dc 0 sin(0 {-vside} {f} {delay})
 rpositive openp p 50
 rnegative openn n 50
 cpadp p 0 50f

@@ -4,8 +4,9 @@
 .include sources.spice
 
 * supply ramp, then one meter a block
-vsupply vdd 0 pwl(0 0 2n {vdd})
-iref vdd ref pwl(0 0 2n 50u)
+* the bias mirror gates take about 1 us to settle, so the LO and RF start at 2 us
+vsupply vdd 0 pwl(0 0 100n {vdd})
+iref vdd ref pwl(0 0 100n 50u)
 vlna vdd vdd_lna 0
 vbalun vdd vdd_balun 0
 vmixer vdd vdd_mixer 0
@@ -13,8 +14,8 @@ vcmfb vdd vdd_cmfb 0
 vifbuf vdd vdd_ifbuf 0
 vbias vdd vdd_bias 0
 
-xrf rf_in rfsource f=7128e6 dbm=-40
-xlo lo_p lo_n losource f=7392e6
+xrf rf_in rfsource f=7128e6 dbm=-40 delay=2u
+xlo lo_p lo_n losource f=7392e6 delay=2u
 xload if_p if_n ifload
 xdut vdd_lna vdd_balun vdd_mixer vdd_cmfb vdd_ifbuf vdd_bias 0 ref rf_in lo_p lo_n if_p if_n
 + pgate pgate vblo vblo vblo lofem_core
@@ -22,17 +23,18 @@ xdut vdd_lna vdd_balun vdd_mixer vdd_cmfb vdd_ifbuf vdd_bias 0 ref rf_in lo_p lo
 .control
 set num_threads=1
 save vdd i(vsupply) i(vlna) i(vbalun) i(vmixer) i(vcmfb) i(vifbuf) i(vbias)
-tran 5p 33.8n 0 5p
+* a 1 ns print step leaves the time step to the error control, so the ramp runs fast
+tran 1n 2.0338u 1.9u
 
-* means over one IF period after settling
-meas tran supply_a avg i(vsupply) from=30n to=33.7879n
-meas tran lna_a avg i(vlna) from=30n to=33.7879n
-meas tran balun_a avg i(vbalun) from=30n to=33.7879n
-meas tran mixer_a avg i(vmixer) from=30n to=33.7879n
-meas tran cmfb_a avg i(vcmfb) from=30n to=33.7879n
-meas tran ifbuf_a avg i(vifbuf) from=30n to=33.7879n
-meas tran bias_a avg i(vbias) from=30n to=33.7879n
-meas tran vdd_v avg v(vdd) from=30n to=33.7879n
+* means over one IF period, 30 ns after the LO starts
+meas tran supply_a avg i(vsupply) from=2.030u to=2.0337879u
+meas tran lna_a avg i(vlna) from=2.030u to=2.0337879u
+meas tran balun_a avg i(vbalun) from=2.030u to=2.0337879u
+meas tran mixer_a avg i(vmixer) from=2.030u to=2.0337879u
+meas tran cmfb_a avg i(vcmfb) from=2.030u to=2.0337879u
+meas tran ifbuf_a avg i(vifbuf) from=2.030u to=2.0337879u
+meas tran bias_a avg i(vbias) from=2.030u to=2.0337879u
+meas tran vdd_v avg v(vdd) from=2.030u to=2.0337879u
 
 let power_mw = -1e3 * supply_a * vdd_v
 let supply_ma = -1e3 * supply_a

@@ -15,30 +15,24 @@ C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=C1 model=cap_cmim w=36u l=36u m=1 spi
 C {lab_pin.sym} 200 -30 2 1 {name=l1 lab=in}
 C {lab_pin.sym} 200 30 2 1 {name=l2 lab=src}
 T {2 pF, one corner for both paths} 140 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 0 0 0 {name=M3 l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 0 0 0 {name=M3 l=0.13u w=60u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 -30 0 0 {name=l3 lab=outp}
 C {lab_pin.sym} 400 0 0 0 {name=l4 lab=vbcg}
 C {lab_pin.sym} 440 30 0 0 {name=l5 lab=src}
 C {lab_pin.sym} 440 0 0 0 {name=l6 lab=vss}
-T {CG, short and wide for a low VGS at ss_cold} 360 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 0 0 0 {name=M5 l=0.13u w=31u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {CG, wide so vbcg fits under 1.08 V at 0.27 V of sink VDS} 360 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 0 0 0 {name=M5 l=0.13u w=60u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 -30 0 0 {name=l7 lab=src}
 C {lab_pin.sym} 620 0 0 0 {name=l8 lab=vbsink}
 C {lab_pin.sym} 660 30 0 0 {name=l9 lab=vss}
 C {lab_pin.sym} 660 0 0 0 {name=l10 lab=vss}
-T {CG sink, same device as M4} 580 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 860 0 0 0 {name=M4 l=0.13u w=31u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 880 -30 0 0 {name=l11 lab=casc}
+T {CG sink, M3 density, 1.5 times M4 for its lower VDS} 580 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 860 0 0 0 {name=M4 l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 880 -30 0 0 {name=l11 lab=outn}
 C {lab_pin.sym} 840 0 0 0 {name=l12 lab=g4}
 C {lab_pin.sym} 880 30 0 0 {name=l13 lab=vss}
 C {lab_pin.sym} 880 0 0 0 {name=l14 lab=vss}
-T {CS, 4 um2 for matching, short for a high zero} 800 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 0 0 0 {name=M6 l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1100 -30 0 0 {name=l15 lab=outn}
-C {lab_pin.sym} 1060 0 0 0 {name=l16 lab=vbcg}
-C {lab_pin.sym} 1100 30 0 0 {name=l17 lab=casc}
-C {lab_pin.sym} 1100 0 0 0 {name=l18 lab=vss}
-T {M3 copy, holds M4 at the sink's VDS} 1020 60 0 0 0.2 0.2 {}
+T {CS, 5 um2 for matching, short for little gm lag} 800 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 200 300 0 0 {name=C8 model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
 C {lab_pin.sym} 200 270 2 1 {name=l19 lab=src}
 C {lab_pin.sym} 200 330 2 1 {name=l20 lab=g4}
@@ -47,7 +41,7 @@ C {sg13g2_pr/rppd.sym} 420 300 0 0 {name=R3 w=0.5e-6 l=30e-6 model=rppd body=vss
 C {lab_pin.sym} 420 270 2 1 {name=l21 lab=vbsink}
 C {lab_pin.sym} 420 330 2 1 {name=l22 lab=g4}
 T {M4 gate bias, about 20k} 360 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 640 300 0 0 {name=R1 w=5.5e-6 l=1.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 640 300 0 0 {name=R1 w=5.15e-6 l=1.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 640 270 2 1 {name=l23 lab=vdd}
 C {lab_pin.sym} 640 330 2 1 {name=l24 lab=outp}
 T {CG load, R2 length so both track} 580 360 0 0 0.2 0.2 {}
@@ -55,14 +49,14 @@ C {sg13g2_pr/rppd.sym} 860 300 0 0 {name=R2 w=4e-6 l=1.6e-6 model=rppd body=vss 
 C {lab_pin.sym} 860 270 2 1 {name=l25 lab=vdd}
 C {lab_pin.sym} 860 330 2 1 {name=l26 lab=outn}
 T {CS load} 800 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1080 300 0 0 {name=C2 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1080 300 0 0 {name=C2 model=cap_cmim w=3.5u l=3.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 1080 270 2 1 {name=l27 lab=outp}
 C {lab_pin.sym} 1080 330 2 1 {name=l28 lab=vss}
-T {pole match to the cascode node} 1020 360 0 0 0.2 0.2 {}
+T {pole match to the CS Cgd} 1020 360 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 200 600 0 0 {name=C3 model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
 C {lab_pin.sym} 200 570 2 1 {name=l29 lab=vbcg}
 C {lab_pin.sym} 200 630 2 1 {name=l30 lab=vss}
-T {CG and cascode gates, AC ground} 140 660 0 0 0.2 0.2 {}
+T {CG gate, AC ground} 140 660 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 420 600 0 0 {name=C4 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 420 570 2 1 {name=l31 lab=vbsink}
 C {lab_pin.sym} 420 630 2 1 {name=l32 lab=vss}
@@ -76,6 +70,3 @@ C {lab_pin.sym} 860 630 2 1 {name=l36 lab=vss}
 C {devices/capa.sym} 1080 600 0 0 {name=C7 m=1 value=3f footprint=1206 device="wire load" lvs_ignore=open}
 C {lab_pin.sym} 1080 570 2 1 {name=l37 lab=outn}
 C {lab_pin.sym} 1080 630 2 1 {name=l38 lab=vss}
-C {devices/capa.sym} 1300 600 0 0 {name=C9 m=1 value=2f footprint=1206 device="wire load" lvs_ignore=open}
-C {lab_pin.sym} 1300 570 2 1 {name=l39 lab=casc}
-C {lab_pin.sym} 1300 630 2 1 {name=l40 lab=vss}

@@ -36,10 +36,16 @@ C {lab_pin.sym} 380 -300 0 0 {name=l23 lab=iref}
 C {lab_pin.sym} 420 -270 0 0 {name=l24 lab=vss}
 C {lab_pin.sym} 420 -300 0 0 {name=l25 lab=vss}
 T {20 uA through RCM} 440 -320 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 -450 0 0 {name=RCM w=0.5e-6 l=36.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 -450 0 0 {name=RCM w=0.5e-6 l=41e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -480 0 0 {name=l26 lab=vdd}
 C {lab_pin.sym} 400 -420 0 0 {name=l27 lab=vcm}
-T {0.4 V drop at 20 uA} 420 -470 0 0 0 0.2 0.2 {}
+T {0.45 V drop at 20 uA, PMOS load headroom} 420 -470 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -300 0 0 {name=MNBUF l=4u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 -330 0 0 {name=lbuf1 lab=vbbuf}
+C {lab_pin.sym} 580 -300 0 0 {name=lbuf2 lab=iref}
+C {lab_pin.sym} 620 -270 0 0 {name=lbuf3 lab=vss}
+C {lab_pin.sym} 620 -300 0 0 {name=lbuf4 lab=vss}
+T {20 uA into the vbbuf diode} 640 -320 0 0 0 0.2 0.2 {}
 T {PMOS mirror} 0 -160 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -60 0 0 {name=MPREF l=2u w=48u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -90 0 0 {name=l28 lab=vdd}
@@ -71,12 +77,12 @@ C {lab_pin.sym} 780 -60 0 0 {name=l45 lab=pref}
 C {lab_pin.sym} 820 -30 0 0 {name=l46 lab=vbsink}
 C {lab_pin.sym} 820 -60 0 0 {name=l47 lab=vdd}
 T {20 uA} 840 -80 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -60 0 0 {name=MP5 l=2u w=48u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 -90 0 0 {name=l48 lab=vdd}
-C {lab_pin.sym} 980 -60 0 0 {name=l49 lab=pref}
-C {lab_pin.sym} 1020 -30 0 0 {name=l50 lab=vbbuf}
-C {lab_pin.sym} 1020 -60 0 0 {name=l51 lab=vdd}
-T {20 uA} 1040 -80 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 40 0 0 {name=MP4B l=2u w=48u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 10 0 0 {name=l134 lab=vdd}
+C {lab_pin.sym} 780 40 0 0 {name=l135 lab=pref}
+C {lab_pin.sym} 820 70 0 0 {name=l136 lab=vbsink}
+C {lab_pin.sym} 820 40 0 0 {name=l137 lab=vdd}
+T {second 20 uA unit, vbsink takes 40 uA} 840 20 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -60 0 0 {name=MP6 l=2u w=48u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -90 0 0 {name=l52 lab=vdd}
 C {lab_pin.sym} 1180 -60 0 0 {name=l53 lab=pref}
@@ -102,67 +108,67 @@ C {lab_pin.sym} 1820 -30 0 0 {name=l66 lab=ibcmfb}
 C {lab_pin.sym} 1820 -60 0 0 {name=l67 lab=vdd}
 T {20 uA} 1840 -80 0 0 0 0.2 0.2 {}
 T {replica diodes} 0 100 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MR1 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MR1 l=0.13u w=4.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 0 {name=l68 lab=vb1}
 C {lab_pin.sym} -20 200 0 0 {name=l69 lab=vb1}
 C {lab_pin.sym} 20 230 0 0 {name=l70 lab=vss}
 C {lab_pin.sym} 20 200 0 0 {name=l71 lab=vss}
-T {ML1 copy, 1:150 at 3 mA, sized for a 60u ML1} 40 180 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=MR2 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {ML1 copy, 1:150 of 600u at 3 mA, trimmed for its VDS} 40 180 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=MR2 l=0.13u w=0.49u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 170 0 0 {name=l72 lab=vb2}
 C {lab_pin.sym} 180 200 0 0 {name=l73 lab=vb2}
 C {lab_pin.sym} 220 230 0 0 {name=l74 lab=vss}
 C {lab_pin.sym} 220 200 0 0 {name=l75 lab=vss}
-T {ML2 copy, 1:125 at 2.5 mA, sized for a 50u ML2} 240 180 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=MR3 l=0.5u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {ML2 copy, 1:125 of 36u at 2.5 mA, trimmed for its VDS} 240 180 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=MR3 l=0.5u w=0.625u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 170 0 0 {name=l76 lab=vbsf}
 C {lab_pin.sym} 380 200 0 0 {name=l77 lab=vbsf}
 C {lab_pin.sym} 420 230 0 0 {name=l78 lab=vss}
 C {lab_pin.sym} 420 200 0 0 {name=l79 lab=vss}
-T {MS3 copy, 1:75 at 1.5 mA, sized for a 30u MS3} 440 180 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=MR4 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MS3 copy, 1:75 of 40u/0.5u at 1.5 mA, trimmed} 440 180 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=MR4 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 170 0 0 {name=l80 lab=vbsink}
 C {lab_pin.sym} 580 200 0 0 {name=l81 lab=vbsink}
 C {lab_pin.sym} 620 230 0 0 {name=l82 lab=vss}
 C {lab_pin.sym} 620 200 0 0 {name=l83 lab=vss}
-T {balun sink copy, 1:52 of 31u/0.13u at 1 mA} 640 180 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=MR5 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 170 0 0 {name=l84 lab=vbbuf}
+T {balun sink copy, 1:25 of 60u/0.13u at 40 uA} 640 180 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 200 0 0 {name=MR5 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 170 0 0 {name=l84 lab=vdd}
 C {lab_pin.sym} 780 200 0 0 {name=l85 lab=vbbuf}
-C {lab_pin.sym} 820 230 0 0 {name=l86 lab=vss}
-C {lab_pin.sym} 820 200 0 0 {name=l87 lab=vss}
-T {ifbuf sink copy, 1:20 of 20u/1u at 0.4 mA} 840 180 0 0 0 0.2 0.2 {}
+C {lab_pin.sym} 820 230 0 0 {name=l86 lab=vbbuf}
+C {lab_pin.sym} 820 200 0 0 {name=l87 lab=vdd}
+T {ifbuf source copy, 1:20 of 80u/0.5u at 0.4 mA} 840 180 0 0 0 0.2 0.2 {}
 T {balun CG gate, one VGS over the sink VDS} 1000 100 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 200 0 0 {name=MRCG l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 200 0 0 {name=MRCG l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 170 0 0 {name=l88 lab=vbcg}
 C {lab_pin.sym} 980 200 0 0 {name=l89 lab=vbcg}
 C {lab_pin.sym} 1020 230 0 0 {name=l90 lab=cg_mid}
 C {lab_pin.sym} 1020 200 0 0 {name=l91 lab=vss}
-T {M3 copy, 1:50 of 40u/0.13u at 1 mA} 1040 180 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1000 330 0 0 {name=RCG w=0.5e-6 l=19e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {M3 copy, 1:50 of 60u/0.13u at 1 mA} 1040 180 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1000 330 0 0 {name=RCG w=0.5e-6 l=23e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 300 0 0 {name=l92 lab=cg_mid}
 C {lab_pin.sym} 1000 360 0 0 {name=l93 lab=vss}
-T {sink VDS, 0.23 V at 20 uA} 1020 310 0 0 0 0.2 0.2 {}
+T {sink VDS, 0.28 V at 20 uA, vbcg 0.93 V at ss_cold} 1020 310 0 0 0 0.2 0.2 {}
 T {Gm stack at the switch VDS} 1200 100 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=MRSW l=0.13u w=1.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=MRSW l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 170 0 0 {name=l96 lab=vbgm}
 C {lab_pin.sym} 1180 200 0 0 {name=l97 lab=vblo}
 C {lab_pin.sym} 1220 230 0 0 {name=l98 lab=gm_mid}
 C {lab_pin.sym} 1220 200 0 0 {name=l99 lab=vss}
-T {switch copy, 1:11 at 0.225 mA} 1240 180 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 300 0 0 {name=MRGM l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {one switch finger, gate at vblo} 1240 180 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 300 0 0 {name=MRGM l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 270 0 0 {name=l100 lab=gm_mid}
 C {lab_pin.sym} 1180 300 0 0 {name=l101 lab=vbgm}
 C {lab_pin.sym} 1220 330 0 0 {name=l102 lab=vss}
 C {lab_pin.sym} 1220 300 0 0 {name=l103 lab=vss}
-T {Gm copy, 1:22 at 0.45 mA} 1240 280 0 0 0 0.2 0.2 {}
+T {one Gm finger, 1:22 at 0.45 mA} 1240 280 0 0 0 0.2 0.2 {}
 T {LO gate level} 1400 100 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 200 0 0 {name=MRLO l=0.13u w=1.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 200 0 0 {name=MRLO l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 170 0 0 {name=l104 lab=vblo}
 C {lab_pin.sym} 1380 200 0 0 {name=l105 lab=vblo}
 C {lab_pin.sym} 1420 230 0 0 {name=l106 lab=lo_mid}
 C {lab_pin.sym} 1420 200 0 0 {name=l107 lab=vss}
-T {switch copy diode, 1:11 at 0.225 mA} 1440 180 0 0 0 0.2 0.2 {}
+T {one switch finger, diode} 1440 180 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1400 330 0 0 {name=RLO w=0.5e-6 l=23e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 300 0 0 {name=l108 lab=lo_mid}
 C {lab_pin.sym} 1400 360 0 0 {name=l109 lab=vss}

@@ -22,25 +22,25 @@ C {lab_pin.sym} 400 0 0 0 {name=l6 lab=ibias}
 C {lab_pin.sym} 440 30 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 440 0 0 0 {name=l8 lab=vss}
 T {tail 80 uA, 4 x M1} 360 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 0 0 0 {name=M3 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 0 0 0 {name=M3 l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 -30 0 0 {name=l9 lab=da}
 C {lab_pin.sym} 620 0 0 0 {name=l10 lab=cms}
 C {lab_pin.sym} 660 30 0 0 {name=l11 lab=tail}
 C {lab_pin.sym} 660 0 0 0 {name=l12 lab=vss}
-T {sense input} 580 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 860 0 0 0 {name=M4 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {sense input, L=1u for a low Vth at ss_cold} 580 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 860 0 0 0 {name=M4 l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 880 -30 0 0 {name=l13 lab=pgate}
 C {lab_pin.sym} 840 0 0 0 {name=l14 lab=vcm}
 C {lab_pin.sym} 880 30 0 0 {name=l15 lab=tail}
 C {lab_pin.sym} 880 0 0 0 {name=l16 lab=vss}
-T {reference input} 800 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1080 0 0 0 {name=M5 l=0.5u w=3.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {reference input, tail keeps 0.2 V} 800 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 0 0 0 {name=M5 l=0.5u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1100 -30 0 0 {name=l17 lab=vdd}
 C {lab_pin.sym} 1060 0 0 0 {name=l18 lab=da}
 C {lab_pin.sym} 1100 30 0 0 {name=l19 lab=da}
 C {lab_pin.sym} 1100 0 0 0 {name=l20 lab=vdd}
-T {mixer load density, pgate centred} 1020 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 0 0 0 {name=M6 l=0.5u w=3.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {load density, pgate centred on the diode} 1020 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 0 0 0 {name=M6 l=0.5u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 -30 0 0 {name=l21 lab=vdd}
 C {lab_pin.sym} 1280 0 0 0 {name=l22 lab=da}
 C {lab_pin.sym} 1320 30 0 0 {name=l23 lab=pgate}

@@ -33,37 +33,37 @@ C {sg13g2_pr/rppd.sym} 860 0 0 0 {name=R2 w=0.5e-6 l=30e-6 model=rppd body=vss s
 C {lab_pin.sym} 860 -30 2 1 {name=l7 lab=vbgm}
 C {lab_pin.sym} 860 30 2 1 {name=l8 lab=gn}
 T {Gm gate bias, about 16k} 800 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 0 0 0 {name=M1 l=0.13u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 0 0 0 {name=M1 l=0.13u w=22u ng=22 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1100 -30 0 0 {name=l9 lab=xp}
 C {lab_pin.sym} 1060 0 0 0 {name=l10 lab=gp}
 C {lab_pin.sym} 1100 30 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} 1100 0 0 0 {name=l12 lab=vss}
-T {Gm 0.45 mA, moderate inversion} 1020 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 0 0 0 {name=M2 l=0.13u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {Gm 0.45 mA, 1u fingers like the vbgm copy} 1020 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 0 0 0 {name=M2 l=0.13u w=22u ng=22 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 -30 0 0 {name=l13 lab=xn}
 C {lab_pin.sym} 1280 0 0 0 {name=l14 lab=gn}
 C {lab_pin.sym} 1320 30 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 1320 0 0 0 {name=l16 lab=vss}
-T {Gm 0.45 mA, moderate inversion} 1240 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 300 0 0 {name=M3 l=0.13u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {Gm 0.45 mA, 22 x the vbgm copy} 1240 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 300 0 0 {name=M3 l=0.13u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 270 0 0 {name=l17 lab=ifp}
 C {lab_pin.sym} 180 300 0 0 {name=l18 lab=glp}
 C {lab_pin.sym} 220 330 0 0 {name=l19 lab=xp}
 C {lab_pin.sym} 220 300 0 0 {name=l20 lab=vss}
-T {switch, low Vov for a small LO} 140 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 300 0 0 {name=M4 l=0.13u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {switch, 4u fingers like the vblo copy} 140 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 300 0 0 {name=M4 l=0.13u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 270 0 0 {name=l21 lab=ifn}
 C {lab_pin.sym} 400 300 0 0 {name=l22 lab=gln}
 C {lab_pin.sym} 440 330 0 0 {name=l23 lab=xp}
 C {lab_pin.sym} 440 300 0 0 {name=l24 lab=vss}
 T {switch} 360 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 300 0 0 {name=M5 l=0.13u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 300 0 0 {name=M5 l=0.13u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 270 0 0 {name=l25 lab=ifn}
 C {lab_pin.sym} 620 300 0 0 {name=l26 lab=glp}
 C {lab_pin.sym} 660 330 0 0 {name=l27 lab=xn}
 C {lab_pin.sym} 660 300 0 0 {name=l28 lab=vss}
 T {switch} 580 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 860 300 0 0 {name=M6 l=0.13u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 860 300 0 0 {name=M6 l=0.13u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 880 270 0 0 {name=l29 lab=ifp}
 C {lab_pin.sym} 840 300 0 0 {name=l30 lab=gln}
 C {lab_pin.sym} 880 330 0 0 {name=l31 lab=xn}
@@ -85,23 +85,23 @@ C {sg13g2_pr/rppd.sym} 420 600 0 0 {name=R4 w=0.5e-6 l=30e-6 model=rppd body=vss
 C {lab_pin.sym} 420 570 2 1 {name=l39 lab=vblon}
 C {lab_pin.sym} 420 630 2 1 {name=l40 lab=gln}
 T {switch gate bias} 360 660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 600 0 0 {name=M7 l=0.5u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 600 0 0 {name=M7 l=0.5u w=160u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 570 0 0 {name=l41 lab=vdd}
 C {lab_pin.sym} 620 600 0 0 {name=l42 lab=pgate}
 C {lab_pin.sym} 660 630 0 0 {name=l43 lab=ifp}
 C {lab_pin.sym} 660 600 0 0 {name=l44 lab=vdd}
-T {load, all of the Gm current} 580 660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 860 600 0 0 {name=M8 l=0.5u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {load, all of the Gm current, Vdsat near 0.2 V} 580 660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 860 600 0 0 {name=M8 l=0.5u w=160u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 880 570 0 0 {name=l45 lab=vdd}
 C {lab_pin.sym} 840 600 0 0 {name=l46 lab=pgate}
 C {lab_pin.sym} 880 630 0 0 {name=l47 lab=ifn}
 C {lab_pin.sym} 880 600 0 0 {name=l48 lab=vdd}
-T {load, L=0.5u for ro} 800 660 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1080 600 0 0 {name=R5 w=2e-6 l=11.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {load, wide for headroom, L=0.5u for ro} 800 660 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1080 600 0 0 {name=R5 w=2e-6 l=7.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1080 570 2 1 {name=l49 lab=ifp}
 C {lab_pin.sym} 1080 630 2 1 {name=l50 lab=cms}
-T {gain load, no DC current} 1020 660 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1300 600 0 0 {name=R6 w=2e-6 l=11.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {sets +6 dB, no DC current} 1020 660 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1300 600 0 0 {name=R6 w=2e-6 l=7.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 570 2 1 {name=l51 lab=cms}
 C {lab_pin.sym} 1300 630 2 1 {name=l52 lab=ifn}
 T {gain load, no DC current} 1240 660 0 0 0.2 0.2 {}

@@ -1,0 +1,58 @@
+* compress: chain gain at -45 and -25 dBm available, RF 7128 MHz, LO 7392 MHz, and IF headroom
+.include ../spice/coil.spice
+.include ../spice/lofem.spice
+.include sources.spice
+
+.param rf_dbm = -45
+vsupply vdd 0 {vdd}
+iref vdd ref 50u
+xrf rf_in rfsource f=7128e6 dbm={rf_dbm}
+xlo lo_p lo_n losource f=7392e6
+xload if_p if_n ifload
+xdut vdd 0 ref rf_in lo_p lo_n if_p if_n lofem
+
+.control
+set num_threads=1
+
+* load saturation reference at the quiescent point
+op
+set quiescent = "$curplot"
+let pmos_vdsat = max(@n.xdut.xcore.xmixer.xm7.nsg13_lv_pmos[vdss], @n.xdut.xcore.xmixer.xm8.nsg13_lv_pmos[vdss])
+let source_vdsat = max(@n.xdut.xcore.xifbuf.xmsp.nsg13_lv_pmos[vdss], @n.xdut.xcore.xifbuf.xmsn.nsg13_lv_pmos[vdss])
+let output_level = (v(if_p) + v(if_n)) / 2
+echo "pmos_vdsat_v = $&pmos_vdsat"
+echo "ifbuf_source_vdsat_v = $&source_vdsat"
+echo "ifbuf_out_cm_v = $&output_level"
+
+* small signal
+save v(rf_in) v(if_p) v(if_n)
+tran 2.959280303p 45.5n 29n 2.959280303p
+let vrf = v(rf_in)
+let vif = v(if_p) - v(if_n)
+linearize vrf vif
+wrdata compress_m45.txt vrf vif
+
+* large signal, with the headroom nodes
+alterparam rf_dbm = -25
+reset
+save v(vdd) v(rf_in) v(if_p) v(if_n) v(xdut.xcore.ifp) v(xdut.xcore.ifn) v(xdut.xcore.xmixer.xp) v(xdut.xcore.xmixer.xn)
+tran 2.959280303p 45.5n 29n 2.959280303p
+let supply = v(vdd)
+let gm_vds = min(vecmin(v(xdut.xcore.xmixer.xp)), vecmin(v(xdut.xcore.xmixer.xn)))
+let source_vsd = min(vecmin(supply - v(if_p)), vecmin(supply - v(if_n)))
+let source_margin = source_vsd - {$quiescent}.source_vdsat
+let pmos_vsd = min(vecmin(supply - v(xdut.xcore.ifp)), vecmin(supply - v(xdut.xcore.ifn)))
+let pmos_margin = pmos_vsd - {$quiescent}.pmos_vdsat
+let swing = max(vecmax(v(xdut.xcore.ifp)) - vecmin(v(xdut.xcore.ifp)), vecmax(v(xdut.xcore.ifn)) - vecmin(v(xdut.xcore.ifn))) / 2
+echo "gm_vds_min_v = $&gm_vds"
+echo "ifbuf_source_vsd_min_v = $&source_vsd"
+echo "ifbuf_source_margin_v = $&source_margin"
+echo "pmos_vsd_min_v = $&pmos_vsd"
+echo "pmos_margin_v = $&pmos_margin"
+echo "mixer_swing_v = $&swing"
+let vrf = v(rf_in)
+let vif = v(if_p) - v(if_n)
+linearize vrf vif
+wrdata compress_m25.txt vrf vif
+.endc
+.end

@@ -1,7 +1,10 @@
-Plan review
-===========
+Design review
+=============
 
-The plan was reviewed before design work by reading and hand arithmetic, with no simulation. The table keeps each failing case, its severity, the fix built into the plan, and the bench or test that covers it. A bench named here that is not written yet is listed in ``signoff/pending``.
+The plan was reviewed before design work by reading and hand arithmetic, with no simulation. Each row keeps the failing case, its severity, the fix built into the design, and the bench or test that now covers it. Figures in the last column come from ``signoff run signoff/lofem.toml`` on the schematic, at the corner named, unless the row says otherwise. A row whose limit is still missed is listed in ``signoff/pending``.
+
+Plan review
+-----------
 
 .. list-table::
    :header-rows: 1
@@ -14,48 +17,48 @@ The plan was reviewed before design work by reading and hand arithmetic, with no
    * - R1
      - An rppd load from each mixer output to vdd draws most of the Gm current, so at ff_cold the PMOS loads turn off and the CMFB loses the output level.
      - blocks cmfb_pm
-     - The rppd pair sits across ifp and ifn with its centre tap as the CM sense, and the PMOS loads carry all the Gm current.
-     - cmfb_loop (not written yet), which prints the PMOS share of the Gm current
+     - The rppd pair sits across ifp and ifn with its centre tap on cms, and the PMOS loads carry all the Gm current.
+     - ``cmfb_loop``: PMOS share of the Gm current 1.00 at every corner, phase margin 71.3° worst (ss_cold)
    * - R2
      - Without a cascode, Cgd of stage 1 with its inductive drain gives the gate a negative real part below 4 GHz.
      - blocks s11, lna_nf, cg_3432
-     - ML1 is cascoded.
-     - sparam (not written yet), with the stability factor from 0.5 to 20 GHz
+     - ML1 is cascoded by MC1, and Ls is sized again (0.75 nH).
+     - ``sparam``: S11 −11.16 dB worst (ss_hot), stability factor μ at least 1.61 from 0.5 to 20 GHz at every corner
    * - R3
      - A separate coupling capacitor into the CG source leads the CG path by about 19° at 3.1 GHz.
      - blocks balun_phase_error
-     - One coupling capacitor feeds M3's source, and M4's gate sits on that node.
-     - balun_ac (not written yet)
+     - One 2 pF capacitor feeds M3's source. M4's gate takes that node through a second 1 pF capacitor, so both paths share the first corner and the second sits near 8 MHz.
+     - ``balun_ac``: phase error 2.01° worst of 64 samples (ff_cold)
    * - R4
      - The CS path's Cgd zero and larger load lag it 7 to 9° at 7920 MHz.
      - blocks balun_phase_error
-     - A pole-matching capacitor on outp, and a phase budget of 1° coupling, 2° pole skew and 2° mismatch.
-     - balun_ac (not written yet)
+     - A pole-matching capacitor on outp.
+     - ``balun_ac``, as R3
    * - R5
      - Independent small replicas for the two balun paths give a gain-ratio sigma of 0.5 to 0.95 dB.
      - blocks balun_gain_mismatch
-     - One replica stack (M3 over M4) sets both paths, with at least 4 µm² of gate on M3, M4 and the sink.
-     - balun_ac, 16 samples a corner (not written yet)
+     - M4 and the CG sink are biased from one diode at vbsink, a 1:25 copy of the sink at 40 µA, and M3, M4 and the sink have at least 5 µm² of gate each.
+     - ``balun_ac``: 0.87 dB worst of 64 samples (ss_cold), missed, see the balun departure below
    * - R6
      - With 12 dB to d2, the later LNA stages and the CG's own noise push the NF to 5.1 to 5.6 dB.
      - blocks lna_nf
-     - 15 dB from the pin to d2, most of it ahead of the follower.
-     - lna_noise (not written yet)
+     - About 16 dB from the pin to d2, most of it ahead of the follower, and the stage-1 gain kept high by a capacitive divider into ML2's gate rather than loss at d1.
+     - ``lna_noise``: 4.79 dB at tt, 5.93 dB at ss_hot, missed there (``doc/notes/lna-nf-ss-hot.md``)
    * - R7
      - The gain budget at tt and 7128 MHz hides a 5 to 6 dB loss at ss_hot and 7920 MHz.
      - costs margin, may block cg_7920
      - The budget is also held at ss_hot and 7920 MHz, at 17.5 dB or more.
-     - conv_7920 at ss_hot
+     - ``conv_7920``: 21.92 dB at ss_hot
    * - R8
      - A short-channel IF follower leaves its sink about 0.04 V at the signal trough at ss_cold.
      - blocks compression
-     - The follower gate is AC-coupled and biased at vdd, so the output sits lower and the sink keeps headroom.
-     - ifbuf block bench (0.243 V least sink VDS at ss_cold); compress (not written yet)
+     - The follower gate is AC-coupled. The buffer is now a PMOS follower, see the departures below.
+     - ``compress``: least current-source margin 0.025 V at ss_cold, compression 1.41 dB there, missed
    * - R9
      - Replica diodes at VDS equal to VGS shift the tailless pair's current by −25% at ss_cold through DIBL.
      - costs margin
-     - The Gm bias comes from a Gm copy under a switch copy at vblo, and the CMFB loop runs at the running-LO mean and both static extremes.
-     - bias operating-point bench (Gm copy at 0.22 to 0.24 V VDS); supply and cmfb_loop (not written yet)
+     - The Gm bias comes from one Gm finger under one switch finger at vblo, and the CMFB loop runs at the running-LO mean and both static extremes.
+     - ``cmfb_loop``: Gm current at each LO state; ``supply``: mixer 1.02 mA at tt
    * - R10
      - One series resistor per coil lets Q grow with frequency, so NF reads low at the band top.
      - costs margin
@@ -67,10 +70,8 @@ The plan was reviewed before design work by reading and hand arithmetic, with no
      - ``lofem.spectrum`` refuses such a record.
      - ``tests/test_spectrum.py``
 
-Second review
--------------
-
-Two further cases came from a second reading of the plan.
+Second reading of the plan
+--------------------------
 
 .. list-table::
    :header-rows: 1
@@ -79,14 +80,96 @@ Two further cases came from a second reading of the plan.
      - failing case
      - severity
      - fix
-     - status
+     - covered by
    * - S1
-     - The LO pins reach the switch gates only through capacitors, and every gate is biased from one vblo, so the CMFB bench's two static LO extremes collapse into the balanced case. With a running LO, one switch of each pair is off and the other near triode, which the loop bench then never sees.
+     - The LO pins reach the switch gates only through capacitors, and every gate is biased from one vblo, so a loop bench's two static LO extremes collapse into the balanced case.
      - may hide a cmfb_pm failure
-     - The mixer gets two LO bias ports, vblop and vblon, joined at the top level, so the loop bench can offset them in DC and check that the intended switches are off.
-     - not built yet (the mixer and cmfb_loop are pending)
+     - The mixer has two LO bias ports, vblop and vblon, joined at the top level, and ``lofem_core`` brings them out apart.
+     - ``cmfb_loop`` splits them by ±0.38 V, the peak that the 0 dBm LO gives on the unterminated gates: 74.8° at both extremes at tt
    * - S2
-     - M4's current follows the vbcg replica stack, whose small devices carry about 20 to 50 µA, so their threshold mismatch moves M4's gm by about 0.5 dB at one sigma against a 0.4 dB allowance. A balun bench fed from an ideal vbcg would pass and ship the fault.
+     - A balun bench fed from an ideal vbcg would pass and hide the replica stack's own mismatch.
      - may hide a balun_gain_mismatch failure
-     - The balun bench drives the balun from the real bias cell, with mismatch, and the replica stack is sized for its share of the budget.
-     - not built yet (balun_ac is pending). The first bias cut also shows that its vbcg stack starves its PMOS source at ss_cold.
+     - ``balun_ac`` drives the whole chain, so the bias cell is in every mismatch draw.
+     - ``balun_ac``: vbsink moves with a sigma of 6 mV and vbcg with 11 mV over the tt samples
+
+Review of the first cells
+-------------------------
+
+The first cells were read by a reviewer with no part in them, by hand arithmetic and device runs on the kit's models. These rows carry what was found and what the present cells do about it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R12
+     - An LNA with Ls = 1.32 nH and a capacitor across the gate gave NF 5.2 dB at tt and 6.6 dB at ss_hot. The match needs about 0.7 pF in the gate branch, and channel noise grows as C²/gm.
+     - blocks lna_nf, s11
+     - ML1 is 600 µm at 0.13 µm with no capacitor added across its gate, and Ls is 0.75 nH.
+     - ``lna_noise`` prints the NF at 3.1, 5.5 and 8 GHz, its three largest contributors and a Friis split; ``doc/notes/lna-noise-and-match.md`` has the joint S11 and NF table. NF 5.93 dB at ss_hot is still missed.
+   * - R13
+     - M4's VDS follows vdd while the sink's does not, so the current ratio moves by about 10% over the corners.
+     - blocks balun_gain_mismatch
+     - The cascode on M4 was built and lagged the CS path by 10 to 25°, so it was taken out again (``doc/notes/balun-cascode-phase.md``). Not fixed, see R17.
+     - ``balun_ac``, 16 samples a corner
+   * - R14
+     - The vbcg stack needed about 1.04 V at ss_cold and carried 11 of its 20 µA.
+     - blocks the bias currents at ss_cold
+     - M4's gate is AC-coupled, and vbcg is one M3 copy over an rppd that sets the sink's VDS.
+     - ``bias_op`` prints every branch. Worst branch 7.3% off at ss_cold (``signoff sim signoff/lofem.toml bias_op``, each corner); it is not yet a row of CI.
+   * - R15
+     - Figures in the README came from benches that were never committed.
+     - blocks honest figures
+     - Every figure in the README and here names the committed bench and configuration that made it.
+     - this table and the README
+   * - R16
+     - The NMOS IF follower gave −2.06 dB from a 1 kΩ source, against −1.5 dB budgeted.
+     - costs margin
+     - A PMOS follower in its own n-well, gate resting at vss, see D1.
+     - −1.02 to −1.22 dB at the four corners from the departure review's block runs, not yet a committed bench
+
+Departures from the plan
+------------------------
+
+Two cells depart from the plan. Both were then read by a reviewer with no part in them, by hand arithmetic and 16 device and block runs on the kit's models, and the faults found are R17 to R21.
+
+D1. The IF buffer is a PMOS source follower per side in its own n-well, with its bulk on its source, its gate AC-coupled and resting at vss through about 58 kΩ, and an 80u/0.5u PMOS current source on vbbuf. An NMOS follower at 0.4 mA a side reached −1.84 dB at best into 0.5 pF (``doc/notes/ifbuf-follower-gain.md``).
+
+D2. The balun has no cascode on M4, for the phase lag that R13's cascode gave.
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R17
+     - Without the cascode the M4-to-sink current ratio is 1.013, 1.045 and 1.075 at 1.08, 1.20 and 1.32 V (tt), about 2 dB of gain ratio per volt. Over the four corners the nominal ratio spans 0.77 dB, which leaves ±0.21 dB of the limit for mismatch against ±0.35 dB measured.
+     - blocks balun_gain_mismatch
+     - Open. Either the cascode comes back with its phase lag answered, or vbcg rises with vdd so the sink's VDS follows M4's (about 0.3 V per volt, 12 to 15 µA more bias current).
+     - ``balun_ac``, 16 samples a corner; listed in ``signoff/pending``
+   * - R18
+     - The bottom plate of M4's coupling capacitor sits on M4's gate. Extraction adds about 8 fF there, which moves the gain ratio by +0.06 dB at every corner.
+     - costs margin
+     - The plate goes on M3's source, a node of about 30 Ω.
+     - ``balun_ac`` once the balun is drawn
+   * - R19
+     - The chain's 1.40 dB of compression at ss_cold is 1.35 dB at the mixer output already. The buffer adds 0.05 dB and the balun none.
+     - blocks compression
+     - The chain gain comes back toward its budget, so the mixer sees less input.
+     - ``compress``; listed in ``signoff/pending``
+   * - R20
+     - With 0.26 V peak from the mixer, the buffer's PMOS source keeps 0.198 V of VSD at ss_cold against the plan's Vdsat plus 0.05 V (0.246 V). Its own gain drops only 0.07 dB.
+     - cosmetic
+     - None in the buffer. The chain's gain budget holds the mixer to 0.18 V peak.
+     - ``compress``, whose ``ifbuf_source_margin_v`` is measured against Vdsat alone
+   * - R21
+     - The bottom plates of the buffer's coupling capacitors sat on the follower gates, about 8 fF a gate after extraction.
+     - cosmetic
+     - The plates are on inp and inn, driven from about 0.9 kΩ.
+     - conv rows

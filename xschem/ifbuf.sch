@@ -17,9 +17,9 @@ C {lab_pin.sym} 0 -230 0 0 {name=lp1 lab=gp}
 C {lab_pin.sym} 0 -170 0 0 {name=lp2 lab=vss}
 T {gate rests at vss, about 58k so the mixer output loses 0.13 dB} 20 -220 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 -60 0 0 {name=CCP model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 -90 0 0 {name=lp3 lab=inp}
-C {lab_pin.sym} 0 -30 0 0 {name=lp4 lab=gp}
-T {1 pF, corner near 3 MHz} 20 -80 0 0 0 0.2 0.2 {}
+C {lab_pin.sym} 0 -90 0 0 {name=lp3 lab=gp}
+C {lab_pin.sym} 0 -30 0 0 {name=lp4 lab=inp}
+T {1 pF, corner near 3 MHz, bottom plate on the driven side} 20 -80 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -100 0 0 {name=MFP l=0.13u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -130 0 0 {name=lp5 lab=outp}
 C {lab_pin.sym} 180 -100 0 0 {name=lp6 lab=gp}
@@ -48,9 +48,9 @@ C {lab_pin.sym} 800 -230 0 0 {name=ln1 lab=gn}
 C {lab_pin.sym} 800 -170 0 0 {name=ln2 lab=vss}
 T {gate rests at vss, about 58k so the mixer output loses 0.13 dB} 820 -220 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 800 -60 0 0 {name=CCN model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 800 -90 0 0 {name=ln3 lab=inn}
-C {lab_pin.sym} 800 -30 0 0 {name=ln4 lab=gn}
-T {1 pF, corner near 3 MHz} 820 -80 0 0 0 0.2 0.2 {}
+C {lab_pin.sym} 800 -90 0 0 {name=ln3 lab=gn}
+C {lab_pin.sym} 800 -30 0 0 {name=ln4 lab=inn}
+T {1 pF, corner near 3 MHz, bottom plate on the driven side} 820 -80 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -100 0 0 {name=MFN l=0.13u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -130 0 0 {name=ln5 lab=outn}
 C {lab_pin.sym} 980 -100 0 0 {name=ln6 lab=gn}

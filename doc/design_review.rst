@@ -53,7 +53,7 @@ Plan review
      - A short-channel IF follower leaves its sink about 0.04 V at the signal trough at ss_cold.
      - blocks compression
      - The follower gate is AC-coupled. The buffer is now a PMOS follower, see the departures below.
-     - ``compress``: least current-source margin 0.025 V at ss_cold, compression 1.41 dB there, missed
+     - ``compress``: least buffer current-source VSD 0.069 V over its Vdsat at ss_cold, compression 0.57 dB worst (ss_cold)
    * - R9
      - Replica diodes at VDS equal to VGS shift the tailless pair's current by −25% at ss_cold through DIBL.
      - costs margin
@@ -161,8 +161,8 @@ D2. The balun has no cascode on M4, for the phase lag that R13's cascode gave.
    * - R19
      - The chain's 1.40 dB of compression at ss_cold is 1.35 dB at the mixer output already. The buffer adds 0.05 dB and the balun none.
      - blocks compression
-     - The chain gain comes back toward its budget, so the mixer sees less input.
-     - ``compress``; listed in ``signoff/pending``
+     - The balun loads came back to the +3 dB budget, and vblo rose by 80 mV to give the Gm pair VDS (``doc/notes/chain-compression.md``).
+     - ``compress``: 0.57 dB worst (ss_cold)
    * - R20
      - With 0.26 V peak from the mixer, the buffer's PMOS source keeps 0.198 V of VSD at ss_cold against the plan's Vdsat plus 0.05 V (0.246 V). Its own gain drops only 0.07 dB.
      - cosmetic

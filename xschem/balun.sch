@@ -34,9 +34,9 @@ C {lab_pin.sym} 880 30 0 0 {name=l13 lab=vss}
 C {lab_pin.sym} 880 0 0 0 {name=l14 lab=vss}
 T {CS, 5 um2 for matching, short for little gm lag} 800 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 200 300 0 0 {name=C8 model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
-C {lab_pin.sym} 200 270 2 1 {name=l19 lab=src}
-C {lab_pin.sym} 200 330 2 1 {name=l20 lab=g4}
-T {1 pF, 0.2 deg lead at 3.1 GHz} 140 360 0 0 0.2 0.2 {}
+C {lab_pin.sym} 200 270 2 1 {name=l19 lab=g4}
+C {lab_pin.sym} 200 330 2 1 {name=l20 lab=src}
+T {1 pF, 0.2 deg lead at 3.1 GHz, bottom plate on src} 140 360 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 420 300 0 0 {name=R3 w=0.5e-6 l=30e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 420 270 2 1 {name=l21 lab=vbsink}
 C {lab_pin.sym} 420 330 2 1 {name=l22 lab=g4}

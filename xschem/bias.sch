@@ -169,10 +169,10 @@ C {lab_pin.sym} 1380 200 0 0 {name=l105 lab=vblo}
 C {lab_pin.sym} 1420 230 0 0 {name=l106 lab=lo_mid}
 C {lab_pin.sym} 1420 200 0 0 {name=l107 lab=vss}
 T {one switch finger, diode} 1440 180 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1400 330 0 0 {name=RLO w=0.5e-6 l=23e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1400 330 0 0 {name=RLO w=0.5e-6 l=31e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 300 0 0 {name=l108 lab=lo_mid}
 C {lab_pin.sym} 1400 360 0 0 {name=l109 lab=vss}
-T {Gm copy VDS, 0.23 V at 20 uA} 1420 310 0 0 0 0.2 0.2 {}
+T {Gm copy VDS, 0.31 V at 20 uA, room for the RF swing} 1420 310 0 0 0 0.2 0.2 {}
 C {devices/capa.sym} 200 500 0 0 {name=CW1 m=1 value=5f footprint=1206 device="wire load" lvs_ignore=open}
 C {lab_pin.sym} 200 470 0 0 {name=l110 lab=iref}
 C {lab_pin.sym} 200 530 0 0 {name=l111 lab=vss}

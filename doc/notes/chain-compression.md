@@ -62,3 +62,16 @@ Two changes outside the balun should each close the remaining 0.05 dB, and they 
 
 - Bring the LNA to its 15 dB budget to `d2`. At 7128 MHz it gives 17.1 dB at both tt and ss_cold. A cut of 2 dB should bring the Gm gate drive at ss_cold from 0.109 V to about 0.087 V, below the 0.097 V at which the mixer compresses 0.75 dB at tt, and relieves the balun as well. The conversion gain at ss_hot would fall to about 18.2 dB, still above 17.5 dB. The LNA's expansion will shrink with its output level, so the result must be simulated, not extrapolated.
 - Give the Gm pair more VDS by raising `vblo` by about 80 mV. The mixer outputs are centred near 0.62 V over the −25 dBm run at ss_cold, so the switches have about 0.40 V of VDS and can give up 80 mV. The `vbgm` replica stack sits under a switch copy at `vblo`, so it follows. The load margin at ff_cold (0.013 V) must be checked again after that move.
+
+## Gm pair headroom
+
+After the balun change the compression at ss_cold was 1.05 dB, and 1.24 dB of the chain's compression sat in the mixer. The Gm devices ran at the knee there (VDS 0.219 V against a Vdsat of 0.180 V) and their drains dipped to 0.206 V at −25 dBm. We raised `vblo` by lengthening RLO in the bias cell from 23 to 31 µm, so the switch-copy diode sits on 0.31 V instead of 0.23 V. The `vbgm` stack hangs under a switch copy at `vblo`, so the Gm current stays put while the Gm drains move up by about 80 mV.
+
+| corner | compression | chain gain at −45 dBm | least Gm VDS | mixer load VSD less vdss | buffer source VSD less vdss |
+|---|---|---|---|---|---|
+| tt | 0.51 dB | 24.75 dB | 0.285 V | 0.040 V | 0.248 V |
+| ss_cold | 0.57 dB | 24.99 dB | 0.274 V | 0.092 V | 0.069 V |
+| ss_hot | 0.38 dB | 20.77 dB | 0.311 V | 0.111 V | 0.119 V |
+| ff_cold | 0.40 dB | 25.71 dB | 0.262 V | 0.014 V | 0.414 V |
+
+These come from `compress` in `signoff run signoff/lofem.toml` on the schematic. The row now holds at every corner. The change cost 1.4 to 1.5 dB of conversion gain at ss_cold and ss_hot and 0.2 dB at tt, and `conv_7920` at ss_hot fell from 20.16 to 18.62 dB, which still keeps 1.1 dB over the 17.5 dB that the plan holds there. `bias_op` still finds every branch within 7.3% of its current at ss_cold and 4.9% at ff_cold, and the CMFB phase margin is 71.0° at ss_cold. The mixer loads still sit short of the 0.05 V of margin that the budget asks for at tt and ff_cold.

@@ -18,7 +18,7 @@ Plan review
      - An rppd load from each mixer output to vdd draws most of the Gm current, so at ff_cold the PMOS loads turn off and the CMFB loses the output level.
      - blocks cmfb_pm
      - The rppd pair sits across ifp and ifn with its centre tap on cms, and the PMOS loads carry all the Gm current.
-     - ``cmfb_loop``: PMOS share of the Gm current 1.00 at every corner, phase margin 71.3° worst (ss_cold)
+     - ``cmfb_loop``: PMOS share of the Gm current 1.00 at every corner, phase margin 71.0° worst (ss_cold)
    * - R2
      - Without a cascode, Cgd of stage 1 with its inductive drain gives the gate a negative real part below 4 GHz.
      - blocks s11, lna_nf, cg_3432
@@ -28,7 +28,7 @@ Plan review
      - A separate coupling capacitor into the CG source leads the CG path by about 19° at 3.1 GHz.
      - blocks balun_phase_error
      - One 2 pF capacitor feeds M3's source. M4's gate takes that node through a second 1 pF capacitor, so both paths share the first corner and the second sits near 8 MHz.
-     - ``balun_ac``: phase error 2.01° worst of 64 samples (ff_cold)
+     - ``balun_ac``: phase error 1.92° worst of 64 samples (ff_cold)
    * - R4
      - The CS path's Cgd zero and larger load lag it 7 to 9° at 7920 MHz.
      - blocks balun_phase_error
@@ -38,17 +38,17 @@ Plan review
      - Independent small replicas for the two balun paths give a gain-ratio sigma of 0.5 to 0.95 dB.
      - blocks balun_gain_mismatch
      - M4 and the CG sink are biased from one diode at vbsink, a 1:25 copy of the sink at 40 µA, and M3, M4 and the sink have at least 5 µm² of gate each.
-     - ``balun_ac``: 0.87 dB worst of 64 samples (ss_cold), missed, see the balun departure below
+     - ``balun_ac``: 0.86 dB worst of 64 samples (ss_cold), missed, see R17
    * - R6
      - With 12 dB to d2, the later LNA stages and the CG's own noise push the NF to 5.1 to 5.6 dB.
      - blocks lna_nf
-     - About 16 dB from the pin to d2, most of it ahead of the follower, and the stage-1 gain kept high by a capacitive divider into ML2's gate rather than loss at d1.
+     - About 17 dB from the pin to d2 at tt and 13.9 dB at ss_hot and 7920 MHz, most of it ahead of the follower, and the stage-1 gain kept high by a capacitive divider into ML2's gate rather than loss at d1.
      - ``lna_noise``: 4.79 dB at tt, 5.93 dB at ss_hot, missed there (``doc/notes/lna-nf-ss-hot.md``)
    * - R7
      - The gain budget at tt and 7128 MHz hides a 5 to 6 dB loss at ss_hot and 7920 MHz.
      - costs margin, may block cg_7920
      - The budget is also held at ss_hot and 7920 MHz, at 17.5 dB or more.
-     - ``conv_7920``: 21.92 dB at ss_hot
+     - ``conv_7920``: 18.62 dB at ss_hot
    * - R8
      - A short-channel IF follower leaves its sink about 0.04 V at the signal trough at ss_cold.
      - blocks compression
@@ -58,7 +58,7 @@ Plan review
      - Replica diodes at VDS equal to VGS shift the tailless pair's current by −25% at ss_cold through DIBL.
      - costs margin
      - The Gm bias comes from one Gm finger under one switch finger at vblo, and the CMFB loop runs at the running-LO mean and both static extremes.
-     - ``cmfb_loop``: Gm current at each LO state; ``supply``: mixer 1.02 mA at tt
+     - ``cmfb_loop``: Gm current at each LO state; ``supply``: mixer 1.00 mA at tt
    * - R10
      - One series resistor per coil lets Q grow with frequency, so NF reads low at the band top.
      - costs margin
@@ -85,7 +85,7 @@ Second reading of the plan
      - The LO pins reach the switch gates only through capacitors, and every gate is biased from one vblo, so a loop bench's two static LO extremes collapse into the balanced case.
      - may hide a cmfb_pm failure
      - The mixer has two LO bias ports, vblop and vblon, joined at the top level, and ``lofem_core`` brings them out apart.
-     - ``cmfb_loop`` splits them by ±0.38 V, the peak that the 0 dBm LO gives on the unterminated gates: 74.8° at both extremes at tt
+     - ``cmfb_loop`` splits them by ±0.38 V, the peak that the 0 dBm LO gives on the unterminated gates: 74.9° at both extremes and 74.5° at the mean at tt
    * - S2
      - A balun bench fed from an ideal vbcg would pass and hide the replica stack's own mismatch.
      - may hide a balun_gain_mismatch failure

@@ -9,7 +9,7 @@ import argparse
 import os
 import sys
 
-from lofem.spectrum import RecordError, conversion_gain
+from lofem.spectrum import RecordError, add_window_arguments, conversion_gain
 
 
 def compression_db(gains):
@@ -50,11 +50,7 @@ def measure(records, rf_hz, lo_hz, if_hz=264e6, start=30e-9, periods=4):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("records", nargs="+", help="PATH:POWER_DBM, paths relative to $SIGNOFF_DIR when that is set")
-    parser.add_argument("--rf", type=float, required=True, help="RF frequency in Hz")
-    parser.add_argument("--lo", type=float, required=True, help="LO frequency in Hz")
-    parser.add_argument("--if", dest="intermediate", type=float, default=264e6)
-    parser.add_argument("--start", type=float, default=30e-9, help="window start in s")
-    parser.add_argument("--periods", type=int, default=4, help="IF periods in the window")
+    add_window_arguments(parser)
     arguments = parser.parse_args(argv)
 
     try:

@@ -131,14 +131,19 @@ def conversion_gain(path, rf_hz, lo_hz, if_hz=264e6, start=30e-9, periods=4, pow
     }
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("record", help="wrdata file, relative to $SIGNOFF_DIR when that is set")
+def add_window_arguments(parser):
+    """The tones and the coherent window, shared by every command that reads a record."""
     parser.add_argument("--rf", type=float, required=True, help="RF frequency in Hz")
     parser.add_argument("--lo", type=float, required=True, help="LO frequency in Hz")
     parser.add_argument("--if", dest="intermediate", type=float, default=264e6)
     parser.add_argument("--start", type=float, default=30e-9, help="window start in s")
     parser.add_argument("--periods", type=int, default=4, help="IF periods in the window")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("record", help="wrdata file, relative to $SIGNOFF_DIR when that is set")
+    add_window_arguments(parser)
     parser.add_argument("--power", type=float, default=-40.0, help="available RF power in dBm")
     parser.add_argument("--prefix", default="", help="prefix of the printed figure names")
     arguments = parser.parse_args(argv)

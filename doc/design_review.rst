@@ -129,12 +129,12 @@ The first cells were read by a reviewer with no part in them, by hand arithmetic
      - The NMOS IF follower gave −2.06 dB from a 1 kΩ source, against −1.5 dB budgeted.
      - costs margin
      - A PMOS follower in its own n-well, gate resting at vss, see D1.
-     - −1.02 to −1.22 dB at the four corners from the departure review's block runs, not yet a committed bench
+     - ``ifbuf_ac`` (``signoff sim signoff/lofem.toml ifbuf_ac --corner CORNER``, schematic), each side driven through a copy of the mixer's rppd load: −1.13 dB at tt, −1.11 dB at ss_cold, −1.18 dB at ss_hot and −1.11 dB at ff_cold
 
 Departures from the plan
 ------------------------
 
-Two cells depart from the plan. Both were then read by a reviewer with no part in them, by hand arithmetic and 16 device and block runs on the kit's models, and the faults found are R17 to R21.
+Two cells depart from the plan. Both were then read by a reviewer with no part in them, by hand arithmetic and 16 device and block runs on the kit's models, and the faults found are R17 to R21. Those runs were working decks outside the project and are not committed, so the figures in the failing-case column of R17 to R21 can't be rerun here. The last column names the committed bench that holds each row.
 
 D1. The IF buffer is a PMOS source follower per side in its own n-well, with its bulk on its source, its gate AC-coupled and resting at vss through about 58 kΩ, and an 80u/0.5u PMOS current source on vbbuf. An NMOS follower at 0.4 mA a side reached −1.84 dB at best into 0.5 pF (``doc/notes/ifbuf-follower-gain.md``).
 

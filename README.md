@@ -42,7 +42,7 @@ The supply bench also gives each block's current at tt, against the budget of th
 
 The bias figure includes the 50 µA reference. `bias_op` prints every branch of the bias generator. Its worst branch is 1.4% off its current at tt, 7.3% at ss_cold, 5.4% at ss_hot and 4.9% at ff_cold (`signoff sim signoff/lofem.toml bias_op --corner CORNER`, schematic). CI does not run it yet, since no row reads it.
 
-Two cells depart from the plan, and `doc/design_review.rst` keeps their review. The IF buffer is a PMOS source follower in its own n-well, because an NMOS follower at 0.4 mA a side could not reach the −1.5 dB budget into 0.5 pF. The balun's M4 has no cascode, because the cascode node lagged the CS path by 10° at 3.1 GHz and 25° at 8 GHz.
+Two cells depart from the plan, and `doc/design_review.rst` keeps their review. The IF buffer is a PMOS source follower in its own n-well, because an NMOS follower at 0.4 mA a side could not reach the −1.5 dB budget into 0.5 pF. Driven through a copy of the mixer's rppd load, it gives −1.13 dB at tt, −1.11 dB at ss_cold, −1.18 dB at ss_hot and −1.11 dB at ff_cold (`signoff sim signoff/lofem.toml ifbuf_ac --corner CORNER`, schematic). The balun's M4 has no cascode, because the cascode node lagged the CS path by 10° at 3.1 GHz and 25° at 8 GHz.
 
 ## Top-level ports
 

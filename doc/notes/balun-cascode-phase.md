@@ -31,3 +31,5 @@ The spread over samples (σ of 0.4 dB on the gain ratio, against 0.1 dB in the o
 ## Next steps
 
 We see two fixes that need a decision above this cell. The sink and M4 need more VDS (about 0.3 V) to leave the knee, but `vbcg` then reaches 0.98 V at ss_cold and its PMOS source drops out of its 10% window. The `vbsink` replica needs more area at the same density, which means more than 20 µA in that branch (40 µA keeps the bias inside 0.3 mA). The residual delay of the cascode needs a non-minimum-phase element in the CG path, or a review of whether the VDS tracking of R13 can be had without a second node in the CS path.
+
+The path-by-path phase split comes from a working decomposition deck that is not in the project. The attempt table comes from `balun_ac` runs on variants in a working copy, of which only attempt 1b was committed (commit 67b3ce0), and the corner table comes from `balun_ac` on that cell.

@@ -5,3 +5,5 @@ The current ratio between the CG path (set by the sink M5 at a VDS of about 0.27
 Giving R1 and R2 the same length did not help, so the load resistors are not the cause. Lengthening M4 and M5 to 0.3 um cut the current drift only from 6.7% to 5.2%.
 With 16 samples a corner the worst gain mismatch is 0.74 dB with the replica devices in the run and 0.61 dB with them held at nominal, both at ss_cold, so the row still fails.
 The next step is to bring M5's VDS and M4's VDS closer (or cascode the sink) so that the two currents track over vdd and process.
+
+The figures here come from an earlier working `balun_ac` on the first balun, run before the bench was committed, so they can't be rerun as they stand.

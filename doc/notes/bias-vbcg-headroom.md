@@ -6,3 +6,5 @@ Widening the copies to 8 um (2.5 uA/um) brings vbcg to 0.90 V at tt and 0.92 V a
 At ss_cold the two thresholds still need about 1.04 V under a 1.08 V supply, so the PMOS output carries 11 uA instead of 20 uA (bench `bias_op`).
 The output voltage is then close to right but no longer tracks the reference.
 A fix needs either lower current density in the balun's M3 and M4 (wider devices) or a vbcg that stacks one VGS on an rppd drop, and it is the balun designer's call.
+
+The figures here come from an earlier working `bias_op` on the first bias cell, run before the bench was committed, so they can't be rerun as they stand.

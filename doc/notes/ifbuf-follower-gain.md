@@ -13,4 +13,4 @@ The follower is now a PMOS in its own n-well with its bulk on its source, so it 
 | ss_hot | −1.25 | 0.608 | 0.378 | 0.256 | 0.76 |
 | ff_cold | −1.15 | 0.546 | 0.554 | 0.204 | 0.87 |
 
-In the chain the buffer gives −1.02 dB from ifp/ifn at tt. The gain column comes from the block AC run, which is not a project bench yet. The other columns come from `compress` and a block supply operating point.
+In the chain the buffer gives −1.02 dB from ifp/ifn at tt. The gain column comes from a working block AC run that is not in the project. The committed block bench `ifbuf_ac` drives each side through a copy of the mixer's rppd load and gives −1.13 dB at tt, −1.11 dB at ss_cold, −1.18 dB at ss_hot and −1.11 dB at ff_cold (`signoff sim signoff/lofem.toml ifbuf_ac --corner CORNER`, schematic). The other columns come from `compress` and a block supply operating point.

@@ -8,3 +8,5 @@ We moved to an AC-coupled gate: a 1 pF cap_cmim from the mixer output and an rpp
 The follower stays saturated because its VGD is only the signal peak.
 Now the output rests at 0.39 V and the sink keeps at least 0.24 V with 0.18 V peak on the input at ss_cold (bench `ifbuf_ac`).
 No bias voltage beyond vbbuf is needed.
+
+The figures here come from working decks (`sfsize` and an earlier `ifbuf_ac`) on an earlier NMOS buffer, which are not in the project, so they can't be rerun. The committed `ifbuf_ac` serves the present PMOS buffer.

@@ -2,7 +2,7 @@
 
 The balun is back on the topology without a cascode. `d2` drives one 2 pF cap_cmim onto M3's source, M4's gate takes that node through a second cap_cmim and sits on `vbsink` through a 20k rppd, and a 3.5 µm cap_cmim on `outp` matches the output poles. M3 and the sink M5 are 60u/0.13u and M4 is 40u/0.13u. The sink is 1.5 times M4 because M4 runs at about 1.07 V of VDS and the sink at 0.28 V, and at L = 0.13 µm that VDS step alone is worth 40% of current. The two paths carry 0.96 and 1.0 mA at tt, and the differential gain from `d2` is 4.9 to 5.2 dB.
 
-In `bias`, the `vbsink` diode is a 2.4u/0.13u sink copy at 40 µA (the sink's density), fed by two 20 µA PMOS units, and the `vbcg` diode is a 1.2u/0.13u M3 copy over a 23 µm rppd. That gives 0.28 V of sink VDS at tt and puts `vbcg` at 0.93 V at ss_cold, where its PMOS unit still carries 18.5 µA. The wider M3 is what makes room for the extra 50 mV of sink VDS under 1.08 V. Note that `bias_op` reads only the first of the two `vbsink` units, so its bias supply figure is 20 µA low (291 µA at tt and 299 µA at ff_cold once the second unit is counted).
+In `bias`, the `vbsink` diode is a 2.4u/0.13u sink copy at 40 µA (the sink's density), fed by two 20 µA PMOS units, and the `vbcg` diode is a 1.2u/0.13u M3 copy over a 23 µm rppd. That gives 0.28 V of sink VDS at tt and puts `vbcg` at 0.93 V at ss_cold, where its PMOS unit still carries 18.5 µA. The wider M3 is what makes room for the extra 50 mV of sink VDS under 1.08 V. `bias_op` counts both `vbsink` units in its bias supply figure.
 
 ## Results
 
@@ -21,23 +21,23 @@ The phase row now holds with margin at every corner. The gain row holds only at 
 
 Two things add up. Without mismatch the CG path is 0.2 to 0.4 dB stronger at the ss corners and about 0.3 dB weaker at ff_cold than at tt, a span of about 0.75 dB. Over 16 samples the ratio has σ of 0.22 dB at each corner, which adds ±0.35 dB.
 
-The span follows the M4-to-sink current ratio, which moves from 0.96 at ss_cold to 1.06 at ff_cold. About half of that is supply (M4's VDS follows vdd while the sink's is set by `vbcg`), and half is process and temperature at a fixed supply. We tried the following in the cell, each over the four corners without mismatch and with R1 re-centred.
+The span follows the M4-to-sink current ratio, which rises by several percent from ss_cold to ff_cold. About half of that is supply (M4's VDS follows vdd while the sink's is set by `vbcg`), and half is process and temperature at a fixed supply. We tried the following in the cell, each over the four corners without mismatch and with R1 re-centred:
 
-| change | M4-to-sink ratio span | gain ratio span |
-|---|---|---|
-| M3 40u, M4 31u, sink 43u, L = 0.13 µm, sink VDS 0.31 V (`vbcg` 1.0 V at ss_cold, too high) | 6.5% | 0.58 dB |
-| the same at 0.24 V of sink VDS | 9% | 0.74 dB |
-| the same with M4's VDS lowered by 0.2 V (a bypassed rppd in series with R2) | 7.4% | 0.60 dB, 2° more phase |
-| all three devices at L = 0.16 µm | 7.5% | 0.76 dB |
-| all three at L = 0.2 µm | 7% | 0.77 dB |
-| M3 at 100u for more sink VDS under the same `vbcg` | 9% | 0.87 dB |
-| M3 and the sink at 80u, M4 at 52u | 11% | 0.76 dB |
-| attempt 1 (M3 and the sink at 60u, M4 at 40u) | 10% | 0.75 dB |
+- M3 40u, M4 31u and the sink 43u at L = 0.13 µm with 0.31 V of sink VDS, which narrowed the span most but put `vbcg` near 1.0 V at ss_cold, too high for its PMOS unit;
+- the same at 0.24 V of sink VDS, no better than the present cell;
+- the same with M4's VDS lowered by 0.2 V through a bypassed rppd in series with R2, which cost phase;
+- all three devices at L = 0.16 µm, and at L = 0.2 µm;
+- M3 at 100u for more sink VDS under the same `vbcg`;
+- M3 and the sink at 80u with M4 at 52u.
 
-A longer channel does not help. At L = 0.2 µm the supply alone still moves the ratio by 3.5% from 1.08 to 1.32 V, against 3.8% at 0.13 µm. More sink VDS does help, but `vbcg` can't rise above about 0.93 V at ss_cold without its PMOS unit dropping out of the 10% window. A wider M3 buys that headroom only by running M3 at a lower density than M4, and then the gm ratio drifts with process instead. Lowering M4's VDS makes its own output conductance worse. The pole-matching cap trades band tilt for phase at about 0.05 dB per degree at 8 GHz, and 3.5 µm leaves 2.4° of the phase limit for mismatch.
+None brought the span without mismatch much below 0.6 dB.
+
+A longer channel does not help. At L = 0.2 µm the supply alone still moves the ratio almost as much as at 0.13 µm. More sink VDS does help, but `vbcg` can't rise above about 0.93 V at ss_cold without its PMOS unit dropping out of the 10% window. A wider M3 buys that headroom only by running M3 at a lower density than M4, and then the gm ratio drifts with process instead. Lowering M4's VDS makes its own output conductance worse. The pole-matching cap trades band tilt for phase, so it can't be used to take out the gain span.
 
 The mismatch part comes from the balun devices and the two replicas. The 40 µA `vbsink` replica still has σ of about 7 mV, and the two worst samples at tt are the two whose `vbsink` sits 10 and 13 mV low. The `vbcg` replica moves the sink VDS with σ of 9 to 10 mV.
 
 ## Next steps
 
 The cell alone reaches a span of about 0.75 dB plus ±0.35 dB of mismatch, against a limit of ±0.6 dB. We see three ways forward, each outside the cell. A `vbcg` that rises with vdd by about 0.2 V per volt would let the sink current track M4's, but by our estimate a resistor from vdd into the `vbcg` level needs 12 to 15 µA, which the 0.3 mA bias budget does not have. More replica area (a longer or wider `vbcg` copy, and a `vbsink` copy beyond 40 µA) should narrow the mismatch spread, again at a cost in bias current. A cascode on M4 removes the supply term but brings back the phase lag recorded for the cascoded cell.
+
+The variants in the list were run in a working copy and are not in the project, so only their outcome is given. The results table comes from `balun_ac` in `signoff run signoff/lofem.toml`.

@@ -1,10 +1,7 @@
 # Bias: vbcg stack starves its PMOS source at ss_cold
 
-The vbcg replica is an M3 copy over an M4 copy, both diode-connected, fed by a 20 uA PMOS mirror output.
-With the copies at 0.4 um (50 uA/um, the density of a 20 um M3 at 1 mA) the stack needed 1.18 V at tt, and the PMOS output carried 4 uA.
-Widening the copies to 8 um (2.5 uA/um) brings vbcg to 0.90 V at tt and 0.92 V at ss_hot.
-At ss_cold the two thresholds still need about 1.04 V under a 1.08 V supply, so the PMOS output carries 11 uA instead of 20 uA (bench `bias_op`).
-The output voltage is then close to right but no longer tracks the reference.
-A fix needs either lower current density in the balun's M3 and M4 (wider devices) or a vbcg that stacks one VGS on an rppd drop, and it is the balun designer's call.
+The first vbcg replica was an M3 copy over an M4 copy, both diode-connected, fed by a 20 µA PMOS mirror output.
+Narrow copies at the balun's current density needed more than the supply. Wider copies at a lower density brought vbcg into range at tt and ss_hot, but at ss_cold the two thresholds still needed nearly all of the 1.08 V supply, so the PMOS output carried about half its current and no longer tracked the reference.
+The fix came from the balun side. With M4's gate AC-coupled, vbcg is one VGS above the sink's VDS, and it now comes from an M3 copy over an rppd drop. `bias_op` prints every branch current and the worst departure, which the `bias_branch_error` row holds within 10% at every corner.
 
-The figures here come from an earlier working `bias_op` on the first bias cell, run before the bench was committed, so they can't be rerun as they stand.
+This note records an earlier cell. Its figures were made before `bias_op` was committed, so they are left out here.

@@ -42,30 +42,18 @@ The compression row now holds at tt, ss_hot and ff_cold and misses at ss_cold by
 
 ## Where the compression comes from
 
-To split the figure by stage, we ran the `compress` set-up in a scratch deck that records `d2`, the balun outputs, the mixer outputs and the IF port, and took the fundamental of each (7128 MHz up to the balun, 264 MHz after the mixer) over the same coherent window. The chain figures agree with `compress` to 0.001 dB.
-
-| stage | gain at −45 dBm, tt | gain at −45 dBm, ss_cold | compression, tt | compression, ss_cold | compression, ss_cold before |
-|---|---|---|---|---|---|
-| LNA, `rf_in` to `d2` | 17.08 dB | 17.12 dB | −0.76 dB | −0.92 dB | −0.84 dB |
-| balun, `d2` to the differential output | 3.09 dB | 4.15 dB | 0.46 dB | 0.69 dB | 0.67 dB |
-| mixer | 5.80 dB | 6.19 dB | 0.75 dB | 1.24 dB | 1.53 dB |
-| IF buffer | −1.02 dB | −1.02 dB | 0.01 dB | 0.04 dB | 0.05 dB |
-| chain | 24.95 dB | 26.44 dB | 0.46 dB | 1.05 dB | 1.41 dB |
-
-The LNA expands by about 0.9 dB at −25 dBm and hides part of what the later stages lose. The IF buffer is no longer a factor. At ss_cold its output rests at 0.658 V, 0.42 V below the 1.08 V supply, and peaks at 0.83 V, which leaves its PMOS source 0.250 V of VSD against a vdss of 0.196 V.
-
-The mixer is now the stage that compresses. At ss_cold and −25 dBm each balun output carries 0.109 V peak onto the Gm gates (0.097 V at tt), and `d2` carries 0.147 V peak. An operating point of the chain shows the Gm devices (M1, M2) at the knee, with a VDS of 0.219 V against a vdss of 0.180 V at ss_cold and 0.221 V against 0.202 V at tt. In the −25 dBm run their drains fall to 0.206 V at ss_cold.
+A scratch run that took the fundamental at each stage's output over the same window as `compress` put most of the compression in the mixer, with the LNA expanding a little at −25 dBm and hiding part of what the later stages lose. The IF buffer was no longer a factor. An operating point of the chain showed the Gm devices (M1, M2) at the knee, with a VDS only a few tens of millivolts above their vdss at ss_cold and tt. That deck is not in the project, so its stage figures are left out here. The behavioural model's own stage runs will give the split again from a committed bench.
 
 ## Next step
 
 Two changes outside the balun should each close the remaining 0.05 dB, and they can be combined.
 
-- Bring the LNA to its 15 dB budget to `d2`. At 7128 MHz it gives 17.1 dB at both tt and ss_cold. A cut of 2 dB should bring the Gm gate drive at ss_cold from 0.109 V to about 0.087 V, below the 0.097 V at which the mixer compresses 0.75 dB at tt, and relieves the balun as well. The conversion gain at ss_hot would fall to about 18.2 dB, still above 17.5 dB. The LNA's expansion will shrink with its output level, so the result must be simulated, not extrapolated.
+- Bring the LNA to its 15 dB budget to `d2`. At 7128 MHz it gives 17.1 dB at both tt and ss_cold. A cut of 2 dB should bring the Gm gate drive at ss_cold below the level at which the mixer compresses at tt, and relieves the balun as well. The conversion gain at ss_hot would fall to about 18.2 dB, still above 17.5 dB. The LNA's expansion will shrink with its output level, so the result must be simulated, not extrapolated.
 - Give the Gm pair more VDS by raising `vblo` by about 80 mV. The mixer outputs are centred near 0.62 V over the −25 dBm run at ss_cold, so the switches have about 0.40 V of VDS and can give up 80 mV. The `vbgm` replica stack sits under a switch copy at `vblo`, so it follows. The load margin at ff_cold (0.013 V) must be checked again after that move.
 
 ## Gm pair headroom
 
-After the balun change the compression at ss_cold was 1.05 dB, and 1.24 dB of the chain's compression sat in the mixer. The Gm devices ran at the knee there (VDS 0.219 V against a Vdsat of 0.180 V) and their drains dipped to 0.206 V at −25 dBm. We raised `vblo` by lengthening RLO in the bias cell from 23 to 31 µm, so the switch-copy diode sits on 0.31 V instead of 0.23 V. The `vbgm` stack hangs under a switch copy at `vblo`, so the Gm current stays put while the Gm drains move up by about 80 mV.
+After the balun change the compression at ss_cold was 1.05 dB, most of it in the mixer. The Gm devices ran at the knee there. We raised `vblo` by lengthening RLO in the bias cell from 23 to 31 µm, so the switch-copy diode sits on 0.31 V instead of 0.23 V. The `vbgm` stack hangs under a switch copy at `vblo`, so the Gm current stays put while the Gm drains move up by about 80 mV.
 
 | corner | compression | chain gain at −45 dBm | least Gm VDS | mixer load VSD less vdss | buffer source VSD less vdss |
 |---|---|---|---|---|---|
@@ -76,4 +64,4 @@ After the balun change the compression at ss_cold was 1.05 dB, and 1.24 dB of th
 
 These come from `compress` in `signoff run signoff/lofem.toml` on the schematic. The row now holds at every corner. The change cost 1.4 to 1.5 dB of conversion gain at ss_cold and ss_hot and 0.2 dB at tt, and `conv_7920` at ss_hot fell from 20.16 to 18.62 dB, which still keeps 1.1 dB over the 17.5 dB that the plan holds there. `bias_op` still finds every branch within 7.3% of its current at ss_cold and 4.9% at ff_cold, and the CMFB phase margin is 71.0° at ss_cold. The mixer loads still sit short of the 0.05 V of margin that the budget asks for at tt and ff_cold.
 
-The stage split comes from a working deck that is not in the project and can't be rerun. The tables of compression and gain come from `compress`, `conv_3432`, `conv_7920` and `balun_ac`.
+The tables of compression and gain come from `compress`, `conv_3432`, `conv_7920` and `balun_ac`.

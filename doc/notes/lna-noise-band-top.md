@@ -1,8 +1,8 @@
 # LNA noise figure is high at 8 GHz
 
-This is open. `lna_noise` gives a maximum NF of 5.2 dB at tt and 6.6 dB at ss_hot, against a 5 dB limit and a 4 dB budget at tt. At 3.1 and 5.5 GHz it is 3.6 and 4.0 dB at tt.
-At 8 GHz, ML1 is the largest contributor, followed by its cascode. The cascode is only 36 um wide, so the c1 node lets its channel noise through at high frequency. The follower, ML2 and the sink come next.
-The 370 fF gate-source extension that the match needs lowers the effective fT of ML1, which raises its noise at the band top.
-Candidate fixes are a wider cascode with c1 headroom re-checked at ss_cold, a smaller gate-source extension traded against the match, and more current in ML1.
+The first LNA missed the 5 dB NF limit at 8 GHz, most of all at ss_hot, while it met it at 3.1 and 5.5 GHz.
+At 8 GHz ML1 was the largest contributor, followed by its narrow cascode, whose c1 node let its channel noise through at high frequency. The follower, ML2 and the sink came next.
+A gate-source capacitor that the first match needed lowered the effective fT of ML1 and raised its noise at the band top.
+The present LNA takes all of its gate capacitance from ML1's own width and has no capacitor across the gate (R12 in the design review). Its figures are in the note on noise and match, from the committed `lna_noise` and `sparam`.
 
-The figures here come from an earlier working `lna_noise` on the first LNA, run before the bench was committed, so they can't be rerun as they stand.
+This note records the first LNA. Its figures were made before `lna_noise` was committed, so they are left out here.

@@ -119,7 +119,7 @@ The first cells were read by a reviewer with no part in them, by hand arithmetic
      - The vbcg stack needed about 1.04 V at ss_cold and carried 11 of its 20 µA.
      - blocks the bias currents at ss_cold
      - M4's gate is AC-coupled, and vbcg is one M3 copy over an rppd that sets the sink's VDS.
-     - ``bias_op`` prints every branch. Worst branch 7.3% off at ss_cold (``signoff sim signoff/lofem.toml bias_op``, each corner); it is not yet a row of CI.
+     - ``bias_op`` prints every branch, and the project's row ``bias_branch_error`` holds the worst within 10% at every corner in ``signoff run signoff/lofem.toml``.
    * - R15
      - Figures in the README came from benches that were never committed.
      - blocks honest figures
@@ -129,14 +129,14 @@ The first cells were read by a reviewer with no part in them, by hand arithmetic
      - The NMOS IF follower gave −2.06 dB from a 1 kΩ source, against −1.5 dB budgeted.
      - costs margin
      - A PMOS follower in its own n-well, gate resting at vss, see D1.
-     - ``ifbuf_ac`` (``signoff sim signoff/lofem.toml ifbuf_ac --corner CORNER``, schematic), each side driven through a copy of the mixer's rppd load: −1.13 dB at tt, −1.11 dB at ss_cold, −1.18 dB at ss_hot and −1.11 dB at ff_cold
+     - the project's row ``ifbuf_gain`` (at least −1.5 dB at every corner) on ``ifbuf_ac``, each side driven through a copy of the mixer's rppd load: −1.13 dB at tt, −1.11 dB at ss_cold, −1.18 dB at ss_hot and −1.11 dB at ff_cold
 
 Departures from the plan
 ------------------------
 
 Two cells depart from the plan. Both were then read by a reviewer with no part in them, by hand arithmetic and 16 device and block runs on the kit's models, and the faults found are R17 to R21. Those runs were working decks outside the project and are not committed, so the figures in the failing-case column of R17 to R21 can't be rerun here. The last column names the committed bench that holds each row.
 
-D1. The IF buffer is a PMOS source follower per side in its own n-well, with its bulk on its source, its gate AC-coupled and resting at vss through about 58 kΩ, and an 80u/0.5u PMOS current source on vbbuf. An NMOS follower at 0.4 mA a side reached −1.84 dB at best into 0.5 pF (``doc/notes/ifbuf-follower-gain.md``).
+D1. The IF buffer is a PMOS source follower per side in its own n-well, with its bulk on its source, its gate AC-coupled and resting at vss through about 58 kΩ, and an 80u/0.5u PMOS current source on vbbuf. An NMOS follower at 0.4 mA a side could not reach the −1.5 dB budget into 0.5 pF (``doc/notes/ifbuf-follower-gain.md``).
 
 D2. The balun has no cascode on M4, for the phase lag that R13's cascode gave.
 

@@ -8,8 +8,10 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
 GDS := $(LAYOUTS:%=build/layout/%.gds)
 CONFIGS := $(wildcard signoff/*.toml)
+CROSSINGS := ff_hot_lowv ss_hot_bcs ff_cold_wcs
+CROSSING_BENCHES := sparam lna_noise balun_ac conv_3432 conv_7128 conv_7920 compress cmfb_loop ifbuf_ac bias_op supply
 
-.PHONY: all netlists lvs-netlists layouts chain test pytest signoff clean
+.PHONY: all netlists lvs-netlists layouts chain test pytest signoff crossings clean
 
 all: chain
 
@@ -50,6 +52,15 @@ signoff: netlists lvs-netlists layouts
 	@status=0; for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
 	  signoff run $$config || status=1; \
 	done; exit $$status
+
+# each block's shortest bench at the crossing corners, outside CI
+# signoff run and sim exit 1 when a row misses, and the table must still be written then.
+crossings: netlists
+	signoff run -j 2 crossings/lofem_crossings.toml || test $$? -eq 1
+	for corner in $(CROSSINGS); do \
+	  signoff sim -j 2 crossings/lofem_crossings.toml $(CROSSING_BENCHES) --corner $$corner --out build/crossings/$$corner || test $$? -eq 1 || exit 1; \
+	done
+	python3 crossings/table.py doc/crossings.md build/signoff/lofem_crossings/report.json $(CROSSINGS:%=build/crossings/%)
 
 clean:
 	rm -rf build

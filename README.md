@@ -65,7 +65,8 @@ Benches are plain ngspice decks in `benches/`, and `signoff/lofem.toml` lists th
 The project needs xschem, ngspice, Python 3 with NumPy and pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command that judges every row of the specification. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, so it is not a sign-off. One bench runs at one corner with `signoff sim signoff/lofem.toml BENCH --corner tt`.
 
 ```
-make          # netlist the schematics and print the chain's gain at 7128 MHz, typical corner
-make test     # pytest, then signoff run on every configuration in signoff/
-.ci/run       # what CI runs: installs pytest and NumPy, then make test
+make            # netlist the schematics and print the chain's gain at 7128 MHz, typical corner
+make test       # pytest, then signoff run on every configuration in signoff/
+make crossings  # each block's shortest testbench at the crossing corners, into doc/crossings.md
+.ci/run         # what CI runs: installs pytest and NumPy, then make test
 ```

@@ -47,15 +47,15 @@ while state < 3
   alter vsplitp dc = $&up
   alter vsplitn dc = $&down
 
-  * operating point and the PMOS share of the Gm current
+  * operating point
+  * The rppd load pair carries no DC, so the mixer's supply current is the Gm current. Device
+  * probes would not reach the extracted mixer, whose devices are renumbered.
   op
-  let gm_current = @n.xdut.xmixer.xm1.nsg13_lv_nmos[ids] + @n.xdut.xmixer.xm2.nsg13_lv_nmos[ids]
-  let share = i(vmixer) / gm_current
+  let gm_current = i(vmixer)
   let cms_level = v(xdut.cms)
   let pgate_level = v(pgate_load)
   let gm_ma = gm_current * 1e3
   echo "gm_current_{$name}_ma = $&gm_ma"
-  echo "pmos_share_{$name} = $&share"
   echo "cms_{$name}_v = $&cms_level"
   echo "pgate_{$name}_v = $&pgate_level"
 

@@ -70,4 +70,4 @@ At ss_hot_bcs the LNA has the same operating point as at ss_hot, with ML1 at 2.4
 
 If the corner shifts stay as they are, 5 dB at every crossing needs about 3.6 dB at tt, against 4.79 dB now. Three changes could share that, and none of them has been simulated yet. A replica of ML1 and its cascode in the bias cell, as proposed in `doc/notes/lna-nf-ss-hot.md`, would hold ML1's current at 1.08 V and recover most of the supply term. A `vb1` that rises with temperature, from a constant-gm reference in place of the mirrored 50 µA, would hold ML1's gm at 85 °C, although the rise of thermal noise itself remains. An inductor between `c1` and the source of MC1 would tune out the capacitance at `c1` and lower MC1's share at 8 GHz, at the cost of a sixth coil. The first two change the ports of the bias cell and the LNA.
 
-Two rows hold with little margin. At ff_cold_wcs the compression is 0.89 dB against 1 dB, because the wcs rppd loads lift the chain to 29.8 dB and the mixer output swings 0.33 V peak, which leaves the PMOS loads 3 mV above their saturation voltage (`compress` prints `pmos_margin_v`). At ss_hot_bcs the conversion gain at 7128 MHz is 18.5 dB, 2.3 dB below ss_hot. A run of the band edges at that corner, from a copy of this configuration with `conv_3432` and `conv_7920` added, gave 16.56 and 16.64 dB against 16 dB. The two pull against each other. Over the crossings the chain's gain at 7128 MHz spans 18.5 to 29.8 dB, against 20.8 to 25.7 dB over the sign-off corners, because the LNA, balun and mixer gains all follow the rppd sheet while their bias currents follow the 50 µA reference. Cutting the gain for ff_cold_wcs (the LNA alone gives 18.9 dB to `d2` there, against its 15 dB budget) would take the same dB from ss_hot_bcs. The spread itself must shrink, for example by setting the gm of the loaded stages from a current that is inversely proportional to an rppd resistor, so that gm times R holds over the resistor corners.
+Two rows hold with little margin. At ff_cold_wcs the compression is 0.89 dB against 1 dB, because the wcs rppd loads lift the chain to 29.8 dB and the mixer output swings 0.33 V peak, which leaves the PMOS loads 3 mV above their saturation voltage (`compress` prints `pmos_margin_v`). At ss_hot_bcs the conversion gain at 7128 MHz is 18.5 dB, 2.3 dB below ss_hot. At the band edges it keeps only 0.56 and 0.64 dB over the 16 dB limit (cg_3432 and cg_7920 in the table). The two pull against each other. Over the crossings the chain's gain at 7128 MHz spans 18.5 to 29.8 dB, against 20.8 to 25.7 dB over the sign-off corners, because the LNA, balun and mixer gains all follow the rppd sheet while their bias currents follow the 50 µA reference. Cutting the gain for ff_cold_wcs (the LNA alone gives 18.9 dB to `d2` there, against its 15 dB budget) would take the same dB from ss_hot_bcs. The spread itself must shrink, for example by setting the gm of the loaded stages from a current that is inversely proportional to an rppd resistor, so that gm times R holds over the resistor corners.

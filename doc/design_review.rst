@@ -157,7 +157,7 @@ D2. The balun has no cascode on M4, for the phase lag that R13's cascode gave.
      - The bottom plate of M4's coupling capacitor sits on M4's gate. Extraction adds about 8 fF there, which moves the gain ratio by +0.06 dB at every corner.
      - costs margin
      - The plate goes on M3's source, a node of about 30 Ω.
-     - ``balun_ac`` once the balun is drawn
+     - ``balun_ac`` on the extracted balun in ``signoff/balun.toml`` and in the chain
    * - R19
      - The chain's 1.40 dB of compression at ss_cold is 1.35 dB at the mixer output already. The buffer adds 0.05 dB and the balun none.
      - blocks compression

@@ -14,13 +14,12 @@ xdut vdd 0 ref rf_in lo_p lo_n if_p if_n lofem
 .control
 set num_threads=1
 
-* load saturation reference at the quiescent point
+* buffer saturation reference at the quiescent point
+* The mixer is extracted, so its renumbered loads can't be probed, and only their VSD is printed.
 op
 set quiescent = "$curplot"
-let pmos_vdsat = max(@n.xdut.xcore.xmixer.xm7.nsg13_lv_pmos[vdss], @n.xdut.xcore.xmixer.xm8.nsg13_lv_pmos[vdss])
 let source_vdsat = max(@n.xdut.xcore.xifbuf.xmsp.nsg13_lv_pmos[vdss], @n.xdut.xcore.xifbuf.xmsn.nsg13_lv_pmos[vdss])
 let output_level = (v(if_p) + v(if_n)) / 2
-echo "pmos_vdsat_v = $&pmos_vdsat"
 echo "ifbuf_source_vdsat_v = $&source_vdsat"
 echo "ifbuf_out_cm_v = $&output_level"
 
@@ -42,13 +41,11 @@ let gm_vds = min(vecmin(v(xdut.xcore.xmixer.xp)), vecmin(v(xdut.xcore.xmixer.xn)
 let source_vsd = min(vecmin(supply - v(if_p)), vecmin(supply - v(if_n)))
 let source_margin = source_vsd - {$quiescent}.source_vdsat
 let pmos_vsd = min(vecmin(supply - v(xdut.xcore.ifp)), vecmin(supply - v(xdut.xcore.ifn)))
-let pmos_margin = pmos_vsd - {$quiescent}.pmos_vdsat
 let swing = max(vecmax(v(xdut.xcore.ifp)) - vecmin(v(xdut.xcore.ifp)), vecmax(v(xdut.xcore.ifn)) - vecmin(v(xdut.xcore.ifn))) / 2
 echo "gm_vds_min_v = $&gm_vds"
 echo "ifbuf_source_vsd_min_v = $&source_vsd"
 echo "ifbuf_source_margin_v = $&source_margin"
 echo "pmos_vsd_min_v = $&pmos_vsd"
-echo "pmos_margin_v = $&pmos_margin"
 echo "mixer_swing_v = $&swing"
 let vrf = v(rf_in)
 let vif = v(if_p) - v(if_n)

@@ -33,6 +33,14 @@ proc place {name cell x y args} {
     magic::gencell sg13g2::$cell $name {*}$args doports 0
 }
 
+# Resistors lie on their side. Rotation keeps the lower left corner of the instance.
+proc place_flat {name cell x y args} {
+    place $name $cell $x $y {*}$args
+    select cell $name
+    rotate 90
+    select clear
+}
+
 proc tap {kind x1 x2 y} {
     if {$kind eq "p"} {
         set diffusion psubdiff
@@ -49,39 +57,57 @@ proc tap {kind x1 x2 y} {
 # floorplan
 set pitch_n 0.51
 set pitch_p 0.88
-set bus_pitch 0.7
-set core_x 70.0
-set core_mid [expr {$core_x + 14.54}]
-set nets {vss vdd gp gn glp gln ifp ifn pgate xp xn}
-set column 0
-foreach net $nets {
-    set trunk($net) [expr {55.5 + 1.2 * $column}]
-    incr column
-}
-set reach [dict create]
-set blocked {}
-set buses {}
+set gate_pitch 1.4
+set core_mid 38.0
+set core_x [expr {$core_mid - 14.54}]
+set cap_left 0.0
+set cap_right [expr {2 * $core_mid - 19.2}]
+set cap_low 1.5
+set cap_high 25.0
 
-proc reached {net y} {
-    global reach
-    dict lappend reach $net $y
+# strap columns, as offsets from the core centre
+set offset(xp) -3.0
+set offset(xn) 3.0
+set offset(ifp) -7.0
+set offset(ifn) 7.0
+set offset(vss) 8.6
+set offset(gate) 10.0
+set offset(vdd) 15.2
+set offset(pgate) 15.6
+
+# Metal3 buses, keyed by net and level, each with the span it must cover
+set buses [dict create]
+
+proc bus {net y x1 x2} {
+    global buses
+    dict set buses "$net $y" [list $x1 $x2]
 }
 
-proc bus {net y right} {
-    global buses blocked
-    lappend buses [list $net $y $right]
-    lappend blocked $y
-    reached $net $y
+# Join every bus of a net with a vertical strap at x, widening each bus to reach it. The strap
+# runs on to reach, where given.
+proc strap {net layer x {reach {}}} {
+    global buses
+    set levels $reach
+    dict for {key span} $buses {
+        lassign $key name y
+        if {$name ne $net} {
+            continue
+        }
+        lassign $span x1 x2
+        dict set buses $key [list [expr {min($x1, $x - 0.3)}] [expr {max($x2, $x + 0.3)}]]
+        stack $x $y 3 $layer
+        lappend levels $y
+    }
+    set low [tcl::mathfunc::min {*}$levels]
+    set high [tcl::mathfunc::max {*}$levels]
+    rect metal$layer [expr {$x - 0.3}] [expr {$low - 0.3}] [expr {$x + 0.3}] [expr {$high + 0.3}]
 }
 
-# Tap strip under a row, run out on Metal1 to its supply trunk.
-proc row_tap {kind x1 x2 y net} {
-    global trunk blocked
+# Tap strip under a row, carried on Metal1 to the supply straps on both sides.
+proc row_tap {kind x1 x2 y reach} {
+    global core_mid
     tap $kind $x1 $x2 $y
-    rect metal1 $trunk($net) [expr {$y - 0.15}] $x1 [expr {$y + 0.15}]
-    stack [expr {$trunk($net) + 0.3}] $y 1 4
-    lappend blocked $y
-    reached $net $y
+    rect metal1 [expr {$core_mid - $reach - 0.2}] [expr {$y - 0.15}] [expr {$core_mid + $reach + 0.2}] [expr {$y + 0.15}]
 }
 
 # NMOS dummy: both diffusions go down to the tap on Metal1, the gate strip to a drain on Metal2
@@ -95,31 +121,48 @@ proc dummy {name x y w tap_y} {
     rect metal2 [expr {$x + 0.05}] [expr {$y + $w + 0.255}] [expr {$x + 0.505}] [expr {$y + $w + 0.545}]
 }
 
-# NMOS row: one generated device with dummies at both ends. Each diffusion stripe drops on
-# Metal2 to its bus below, each gate rises on Metal1, then Metal2, to its bus above. The generator's
-# gate vias would crowd Metal1 between separate gates, so they are left out and drawn here.
-proc nmos_row {name y w stripes gates below above} {
-    global core_mid pitch_n bus_pitch
+# Diffusion stripes drop on Metal2 to their bus below the row. A stripe on the supply level
+# lands on the tap strip instead, so the supply needs no bus beside the signal buses.
+# On wide rows the generator's full-length Metal2 is left out (`viasrc 0 viadrn 0`), because it
+# doubles the coupling between neighbouring stripes. Two vias at the foot of each stripe replace it.
+proc drop {net xc y level supply {foot 0} {pitch 0.7}} {
+    set bus_y [expr {$y - 0.5 - $pitch * $level}]
+    set top [expr {$foot ? $y + 1.25 : $y + 0.4}]
+    rect metal2 [expr {$xc - 0.1}] [expr {$bus_y - 0.15}] [expr {$xc + 0.1}] $top
+    if {$foot} {
+        via 1 $xc [expr {$y + 0.55}] 0.13 0.1
+        via 1 $xc [expr {$y + 1.05}] 0.13 0.1
+    }
+    if {$net eq $supply} {
+        via 1 $xc $bus_y 0.15 0.1
+    } else {
+        via 2 $xc $bus_y 0.1 0.2
+    }
+}
+
+# NMOS row: one generated device with dummies at both ends. Each gate rises on Metal1, then
+# Metal2, to its bus above. The generator's gate vias would crowd Metal1 between separate gates,
+# so they are left out and drawn here.
+proc nmos_row {name y w stripes gates below above {pitch 0.7}} {
+    global core_mid pitch_n gate_pitch offset
     set fingers [llength $gates]
     set width [expr {0.3 + $pitch_n * $fingers}]
     set x [grid [expr {$core_mid - $width / 2.0}]]
     set tap_y [expr {$y - 1.2}]
     dummy ${name}_dl [expr {$x - 1.72}] $y $w $tap_y
     dummy ${name}_dr [expr {$x + $width + 0.4}] $y $w $tap_y
-    place $name sg13_lv_nmos $x $y w $w l 0.13 nf $fingers topc 1 botc 0 conn_gates 0 viagate 0
-    set right [expr {$x + $width + 1.72}]
-    row_tap p [expr {$x - 1.9}] $right $tap_y vss
+    set foot [expr {$w > 1.0}]
+    place $name sg13_lv_nmos $x $y w $w l 0.13 nf $fingers topc 1 botc 0 conn_gates 0 viagate 0 \
+        viasrc [expr {$foot ? 0 : 100}] viadrn [expr {$foot ? 0 : 100}]
+    row_tap p [expr {$x - 1.9}] [expr {$x + $width + 1.72}] $tap_y $offset(vss)
 
     for {set stripe 0} {$stripe <= $fingers} {incr stripe} {
-        set level [lsearch $below [lindex $stripes $stripe]]
-        set bus_y [expr {$y - 0.5 - $bus_pitch * $level}]
-        set xc [expr {$x + 0.15 + $pitch_n * $stripe}]
-        rect metal2 [expr {$xc - 0.1}] [expr {$bus_y - 0.15}] [expr {$xc + 0.1}] [expr {$y + 0.4}]
-        via 2 $xc $bus_y 0.1 0.2
+        set net [lindex $stripes $stripe]
+        drop $net [expr {$x + 0.15 + $pitch_n * $stripe}] $y [lsearch $below $net] vss $foot $pitch
     }
     for {set finger 0} {$finger < $fingers} {incr finger} {
         set level [lsearch $above [lindex $gates $finger]]
-        set bus_y [expr {$y + $w + 1.05 + $bus_pitch * $level}]
+        set bus_y [expr {$y + $w + 1.05 + $gate_pitch * $level}]
         set xc [expr {$x + 0.405 + $pitch_n * $finger}]
         rect metal1 [expr {$xc - 0.13}] [expr {$y + $w + 0.3}] [expr {$xc + 0.13}] [expr {$y + $w + 0.95}]
         via 1 $xc [expr {$y + $w + 0.6}] 0.13 0.1
@@ -127,30 +170,29 @@ proc nmos_row {name y w stripes gates below above} {
         via 2 $xc $bus_y 0.1 0.2
     }
     foreach net $below level {0 1 2} {
-        bus $net [expr {$y - 0.5 - $bus_pitch * $level}] $right
+        if {$net ne "vss"} {
+            bus $net [expr {$y - 0.5 - $pitch * $level}] [expr {$x - 0.1}] [expr {$x + $width + 0.1}]
+        }
     }
     foreach net $above level {0 1} {
-        bus $net [expr {$y + $w + 1.05 + $bus_pitch * $level}] $right
+        bus $net [expr {$y + $w + 1.05 + $gate_pitch * $level}] [expr {$x - 0.1}] [expr {$x + $width + 0.1}]
     }
 }
 
 # PMOS row: gates joined on Metal1 by the generator and lifted to the pgate bus every fourth finger.
 # The generator's gate vias sit 0.105 um from the drain Metal2 at l = 0.5 um, so they are left out.
 proc pmos_row {name y w stripes} {
-    global core_x pitch_p bus_pitch
+    global core_x pitch_p offset
     set fingers [expr {[llength $stripes] - 1}]
     set x $core_x
     set width [expr {0.92 + $pitch_p * $fingers}]
     set right [expr {$x + $width}]
-    place $name sg13_lv_pmos $x $y w $w l 0.5 nf $fingers topc 1 botc 0 conn_gates 1 viagate 0
-    row_tap n [expr {$x + 0.3}] [expr {$right - 0.3}] [expr {$y - 1.2}] vdd
+    place $name sg13_lv_pmos $x $y w $w l 0.5 nf $fingers topc 1 botc 0 conn_gates 1 viagate 0 viasrc 0 viadrn 0
+    row_tap n [expr {$x + 0.3}] [expr {$right - 0.3}] [expr {$y - 1.2}] $offset(vdd)
 
     for {set stripe 0} {$stripe <= $fingers} {incr stripe} {
-        set level [lsearch {vdd ifp ifn} [lindex $stripes $stripe]]
-        set bus_y [expr {$y - 0.5 - $bus_pitch * $level}]
-        set xc [expr {$x + 0.46 + $pitch_p * $stripe}]
-        rect metal2 [expr {$xc - 0.1}] [expr {$bus_y - 0.15}] [expr {$xc + 0.1}] [expr {$y + 0.4}]
-        via 2 $xc $bus_y 0.1 0.2
+        set net [lindex $stripes $stripe]
+        drop $net [expr {$x + 0.46 + $pitch_p * $stripe}] $y [lsearch {ifp vdd ifn} $net] vdd 1
     }
     set gate_y [expr {$y + $w + 0.72}]
     for {set finger 0} {$finger < $fingers} {incr finger 4} {
@@ -159,10 +201,9 @@ proc pmos_row {name y w stripes} {
         via 1 $xc $gate_y 0.13 0.2
         via 2 $xc $gate_y
     }
-    foreach net {vdd ifp ifn} level {0 1 2} {
-        bus $net [expr {$y - 0.5 - $bus_pitch * $level}] $right
-    }
-    bus pgate $gate_y $right
+    bus ifp [expr {$y - 0.5}] [expr {$x + 0.2}] [expr {$right - 0.2}]
+    bus ifn [expr {$y - 1.9}] [expr {$x + 0.2}] [expr {$right - 0.2}]
+    bus pgate $gate_y [expr {$x + 0.2}] [expr {$right - 0.2}]
 }
 
 # Stripe and gate nets of a common-centroid row: drains on even stripes, the pattern
@@ -191,101 +232,120 @@ proc gate_nets {stripes fingers map} {
 }
 
 # Gm pair M1/M2: two rows of 22 fingers, the second with A and B exchanged
-set rows_y {4.0 9.5 15.0 23.5 32.0 40.5}
+set rows_y {5.5 12.1 19.7 30.3 40.1 48.6}
 set stripes [pattern 22 xp xn vss]
-nmos_row gm_a [lindex $rows_y 0] 1.0 $stripes [gate_nets $stripes 22 {xp gp xn gn}] {vss xp xn} {gp gn}
+nmos_row gm_a [lindex $rows_y 0] 1.0 $stripes [gate_nets $stripes 22 {xp gp xn gn}] {xp vss xn} {gp gn}
 set stripes [pattern 22 xn xp vss]
-nmos_row gm_b [lindex $rows_y 1] 1.0 $stripes [gate_nets $stripes 22 {xp gp xn gn}] {vss xp xn} {gp gn}
+nmos_row gm_b [lindex $rows_y 1] 1.0 $stripes [gate_nets $stripes 22 {xp gp xn gn}] {xp vss xn} {gp gn}
 
-# switching quad: M3/M4 on xp, M6/M5 on xn, drains aligned by column and LO phases crossed
+# switching quad right above: M3/M4 on xp, M6/M5 on xn, drains aligned by column and LO phases crossed
 set stripes [pattern 16 ifp ifn xp]
-nmos_row quad_p [lindex $rows_y 2] 4.0 $stripes [gate_nets $stripes 16 {ifp glp ifn gln}] {xp ifp ifn} {glp gln}
+nmos_row quad_p [lindex $rows_y 2] 4.0 $stripes [gate_nets $stripes 16 {ifp glp ifn gln}] {ifp xp ifn} {glp gln} 1.1
 set stripes [pattern 16 ifp ifn xn]
-nmos_row quad_n [lindex $rows_y 3] 4.0 $stripes [gate_nets $stripes 16 {ifp gln ifn glp}] {xn ifp ifn} {glp gln}
+nmos_row quad_n [lindex $rows_y 3] 4.0 $stripes [gate_nets $stripes 16 {ifp gln ifn glp}] {ifp xn ifn} {glp gln} 1.1
 
 # PMOS loads M7/M8 in a shared n-well
 pmos_row load_a [lindex $rows_y 4] 5.0 [pattern 32 ifp ifn vdd]
 pmos_row load_b [lindex $rows_y 5] 5.0 [pattern 32 ifp ifn vdd]
 rect nwell [expr {$core_x - 0.4}] [expr {[lindex $rows_y 4] - 1.8}] [expr {$core_x + 29.48}] [expr {[lindex $rows_y 5] + 5.62}]
 
-# A Metal2 feed must keep clear of every bus and tap level it crosses.
-proc clear {target} {
-    global blocked
-    for {set step 0} {$step < 64} {incr step} {
-        set y [grid [expr {$target + ($step % 2 ? -0.25 : 0.25) * (($step + 1) / 2)}]]
-        set free 1
-        foreach other $blocked {
-            if {abs($other - $y) < 0.7} {
-                set free 0
-                break
-            }
-        }
-        if {$free} {
-            lappend blocked $y
-            return $y
-        }
+# Vertical straps. The quad sources sit right above the Gm drains, so xp and xn are short
+# Metal4 straps inside the rows. Every signal strap has its own column, several um from the next.
+proc column {name} {
+    global core_mid offset
+    return [expr {$core_mid + $offset($name)}]
+}
+
+set tap_gm_a [expr {[lindex $rows_y 0] - 1.2}]
+set tap_quad_n [expr {[lindex $rows_y 3] - 1.2}]
+set tap_load_a [expr {[lindex $rows_y 4] - 1.2}]
+set tap_load_b [expr {[lindex $rows_y 5] - 1.2}]
+set gate_gm [expr {[lindex $rows_y 0] + 2.05}]
+set gate_quad [expr {[lindex $rows_y 2] + 5.05}]
+set gate_load [expr {[lindex $rows_y 4] + 5.72}]
+set top_gate [expr {[lindex $rows_y 5] + 5.72}]
+set load_y [expr {$top_gate + 1.8}]
+
+strap xp 4 [column xp]
+strap xn 4 [column xn]
+strap ifp 5 [column ifp] $load_y
+strap ifn 5 [column ifn] $load_y
+strap gp 4 [expr {$core_mid - $offset(gate)}]
+strap gn 4 [expr {$core_mid + $offset(gate)}]
+strap glp 4 [expr {$core_mid - $offset(gate)}]
+strap gln 4 [expr {$core_mid + $offset(gate)}]
+strap pgate 4 [column pgate]
+
+# supplies on Metal1 at both ends of the rows, clear of the signal straps
+foreach side {-1 1} {
+    set x [expr {$core_mid + $side * $offset(vss)}]
+    rect metal1 [expr {$x - 0.2}] [expr {$tap_gm_a - 0.15}] [expr {$x + 0.2}] [expr {$tap_quad_n + 0.15}]
+    set x [expr {$core_mid + $side * $offset(vdd)}]
+    rect metal1 [expr {$x - 0.2}] [expr {$tap_load_a - 0.15}] [expr {$x + 0.2}] [expr {$tap_load_b + 0.15}]
+}
+
+# coupling capacitors C1-C4 beside the rows they feed, bottom plate straight to the gate strap
+set feed_gm [expr {$gate_gm + 2.75}]
+set feed_quad [expr {$gate_quad + 4.3}]
+foreach name {c1 c2 c3 c4} side {-1 1 -1 1} y [list $cap_low $cap_low $cap_high $cap_high] feed [list $feed_gm $feed_gm $feed_quad $feed_quad] {
+    set strap_x [expr {$core_mid + $side * $offset(gate)}]
+    if {$side < 0} {
+        place $name cap_cmim $cap_left $y w 18 l 18
+        rect metal5 19.0 [expr {$feed - 0.3}] [expr {$strap_x + 0.3}] [expr {$feed + 0.3}]
+    } else {
+        place $name cap_cmim $cap_right $y w 18 l 18
+        rect metal5 [expr {$strap_x - 0.3}] [expr {$feed - 0.3}] [expr {$cap_right + 0.2}] [expr {$feed + 0.3}]
     }
-    error "no free feed level near $target"
+    via 4 $strap_x $feed
 }
 
-proc feed {net x y} {
-    global trunk
-    rect metal2 [expr {$x - 0.2}] [expr {$y - 0.15}] [expr {$trunk($net) + 0.5}] [expr {$y + 0.15}]
-    stack [expr {$trunk($net) + 0.3}] $y 2 4
-    reached $net $y
+# bias resistors: R1/R2 under the Gm caps with vbgm between them, R3/R4 over the LO caps
+set resistor_length 30.86
+set bias_left [expr {$core_mid - 1.0 - $resistor_length}]
+set bias_right [expr {$core_mid + 1.0}]
+set bias_outer [list [expr {$bias_left + 0.19}] [expr {$bias_right + $resistor_length - 0.19}]]
+set bias_inner [list [expr {$bias_left + $resistor_length - 0.19}] [expr {$bias_right + 0.19}]]
+set bias_top [expr {$top_gate + 4.5}]
+foreach name {r1 r2 r3 r4} x [list $bias_left $bias_right $bias_left $bias_right] \
+        y [list 0.0 0.0 $bias_top $bias_top] outer [concat $bias_outer $bias_outer] \
+        inner [concat $bias_inner $bias_inner] {
+    place_flat $name rppd $x $y w 0.5 l 30 bar 0 guard 0
+    set yc [expr {$y + 0.25}]
+    stack $outer $yc 1 5
+    via 1 $inner $yc
+    if {$y == 0.0} {
+        rect metal5 [expr {$outer - 0.3}] [expr {$yc - 0.2}] [expr {$outer + 0.3}] [expr {$cap_low + 0.6}]
+    } else {
+        rect metal5 [expr {$outer - 0.3}] [expr {$cap_high + 19.0}] [expr {$outer + 0.3}] [expr {$yc + 0.2}]
+    }
 }
+rect metal2 [lindex $bias_inner 0] 0.1 [lindex $bias_inner 1] 0.4
 
-# bias resistors R1-R4, staggered so that each top feed has its own level
-set bias_x {42.0 43.5 45.0 46.5}
-set bias_nets {gp gn glp gln}
-set bias_bottom {}
-foreach net $bias_nets x $bias_x target {32.7 34.2 35.7 37.2} index {1 2 3 4} {
-    set top [clear $target]
-    set base [expr {$top - 30.67}]
-    place r$index rppd $x $base w 0.5 l 30 bar 0 guard 0
-    set xc [expr {$x + 0.25}]
-    via 1 $xc $top
-    via 1 $xc [expr {$base + 0.19}]
-    lappend blocked [grid [expr {$base + 0.19}]]
-    feed $net $xc $top
-    lappend bias_bottom [list $xc [expr {$base + 0.19}]]
+# load resistors R5/R6 above the loads, cms between them
+set load_length 8.56
+foreach name {r5 r6} x [list [expr {$core_mid - 0.5 - $load_length}] [expr {$core_mid + 0.5}]] side {-1 1} {
+    place_flat $name rppd $x [expr {$load_y - 1.0}] w 2 l 7.7 bar 0 guard 0
+    if {$side < 0} {
+        set outer [expr {$x + 0.19}]
+        set inner [expr {$x + $load_length - 0.19}]
+        set net ifp
+    } else {
+        set outer [expr {$x + $load_length - 0.19}]
+        set inner [expr {$x + 0.19}]
+        set net ifn
+    }
+    stack $outer $load_y 1 5
+    set strap_x [column $net]
+    rect metal5 [expr {min($outer, $strap_x) - 0.3}] [expr {$load_y - 0.3}] [expr {max($outer, $strap_x) + 0.3}] [expr {$load_y + 0.3}]
+    via 1 $inner $load_y
 }
-lassign [lindex $bias_bottom 0] x1 y1
-lassign [lindex $bias_bottom 1] x2 y2
-rect metal2 [expr {$x1 - 0.15}] [expr {$y1 - 0.15}] [expr {$x2 + 0.15}] [expr {$y1 + 0.15}]
-rect metal2 [expr {$x2 - 0.15}] [expr {$y1 - 0.15}] [expr {$x2 + 0.15}] $y2
+rect metal2 [expr {$core_mid - 0.69}] [expr {$load_y - 0.15}] [expr {$core_mid + 0.69}] [expr {$load_y + 0.15}]
 
-# load resistors R5/R6 and their common-mode tap
-place r5 rppd 48.5 40.0 w 2 l 7.7 bar 0 guard 0
-place r6 rppd 51.5 41.5 w 2 l 7.7 bar 0 guard 0
-foreach x {49.5 52.5} base {40.0 41.5} net {ifp ifn} {
-    via 1 $x [expr {$base + 0.19}]
-    via 1 $x [expr {$base + 8.37}]
-    feed $net $x [expr {$base + 8.37}]
-}
-rect metal2 49.35 40.04 52.65 40.34
-rect metal2 52.35 40.04 52.65 41.69
-
-# coupling capacitors C1-C4: top plate on the port, bottom plate to its gate trunk
-foreach name {c1 c2 c3 c4} x {0 20.5 0 20.5} y {0 0 20.5 20.5} net {gp gn glp gln} {
-    place $name cap_cmim $x $y w 18 l 18
-    set level [clear [expr {$y + 9.6}]]
-    set edge [expr {$x + 19.2}]
-    rect metal5 $edge [expr {$level - 0.3}] [expr {$edge + 0.75}] [expr {$level + 0.3}]
-    stack [expr {$edge + 0.4}] $level 2 5
-    feed $net [expr {$edge + 0.4}] $level
-}
-
-# buses and trunks
-foreach item $buses {
-    lassign $item net y right
-    rect metal3 $trunk($net) [expr {$y - 0.2}] $right [expr {$y + 0.2}]
-    via 3 [expr {$trunk($net) + 0.3}] $y
-}
-dict for {net levels} $reach {
-    set low [tcl::mathfunc::min {*}$levels]
-    set high [tcl::mathfunc::max {*}$levels]
-    rect metal4 $trunk($net) [expr {$low - 0.3}] [expr {$trunk($net) + 0.6}] [expr {$high + 0.3}]
+# buses
+dict for {key span} $buses {
+    lassign $key net y
+    lassign $span x1 x2
+    rect metal3 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
 }
 
 # one flat cell, ports labelled on metal
@@ -293,19 +353,19 @@ flatten mixer
 load mixer
 set index 0
 foreach {name layer x y} [list \
-        vdd metal4 [expr {$trunk(vdd) + 0.3}] [lindex [dict get $reach vdd] 0] \
-        vss metal4 [expr {$trunk(vss) + 0.3}] [lindex [dict get $reach vss] 0] \
-        rfp metal6 1.5 9.6 \
-        rfn metal6 22.0 9.6 \
-        lop metal6 1.5 30.1 \
-        lon metal6 22.0 30.1 \
-        ifp metal4 [expr {$trunk(ifp) + 0.3}] [lindex [dict get $reach ifp] 0] \
-        ifn metal4 [expr {$trunk(ifn) + 0.3}] [lindex [dict get $reach ifn] 0] \
-        vbgm metal2 {*}[lindex $bias_bottom 0] \
-        vblop metal2 {*}[lindex $bias_bottom 2] \
-        vblon metal2 {*}[lindex $bias_bottom 3] \
-        pgate metal4 [expr {$trunk(pgate) + 0.3}] [lindex [dict get $reach pgate] 0] \
-        cms metal2 51.0 40.19] {
+        vdd metal1 [expr {$core_mid - $offset(vdd)}] $tap_load_a \
+        vss metal1 [expr {$core_mid - $offset(vss)}] $tap_gm_a \
+        rfp metal6 1.5 [expr {$cap_low + 9.6}] \
+        rfn metal6 [expr {$cap_right + 1.5}] [expr {$cap_low + 9.6}] \
+        lop metal6 1.5 [expr {$cap_high + 9.6}] \
+        lon metal6 [expr {$cap_right + 1.5}] [expr {$cap_high + 9.6}] \
+        ifp metal5 [column ifp] $load_y \
+        ifn metal5 [column ifn] $load_y \
+        vbgm metal2 $core_mid 0.25 \
+        vblop metal2 [lindex $bias_inner 0] [expr {$bias_top + 0.25}] \
+        vblon metal2 [lindex $bias_inner 1] [expr {$bias_top + 0.25}] \
+        pgate metal4 [column pgate] $gate_load \
+        cms metal2 $core_mid $load_y] {
     incr index
     box values [grid $x]um [grid $y]um [grid $x]um [grid $y]um
     label $name c $layer

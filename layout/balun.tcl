@@ -144,7 +144,7 @@ place cap_cmim c1 26.6 58.8 w 36 l 36 {*}$cap
 place cap_cmim c8 60.8 63.8 w 26 l 26 {*}$cap
 place cap_cmim c3 26.6 18.6 w 36 l 36 {*}$cap
 place cap_cmim c4 57.8 26.6 w 20 l 20 {*}$cap
-place cap_cmim c2 31.475 91.475 w 3.75 l 3.75 {*}$cap
+place cap_cmim c2 31.475 91.475 w 4.9 l 4.9 {*}$cap
 rect metal5 45.2 16.0 47.2 37.2
 
 # Load resistors above their transistors, R3 in the right channel
@@ -165,11 +165,11 @@ foreach x [list [expr {$X0 + 5.54}] [expr {$X0 + 17.34}]] {
 rect metal3 30.0 94.5 60.0 96.0
 
 # C2 top plate to outp, bottom plate to vss
-rect metal6 32.5 90.475 36.4 92.475
-rect metal5 34.3 90.475 36.4 92.475
-stack 3 6 34.6 90.875 36.0 92.075
-rect metal3 34.3 88.5 36.4 92.475
-rect metal3 34.3 88.5 [expr {$X0 + 6.04}] 89.5
+rect metal6 32.5 90.475 37.0 92.475
+rect metal5 34.9 90.475 37.0 92.475
+stack 3 6 35.2 90.875 36.6 92.075
+rect metal3 34.9 88.5 37.0 92.475
+rect metal3 34.9 88.5 [expr {$X0 + 6.04}] 89.5
 rect metal5 27.0 90.475 29.3 92.475
 stack 3 5 27.2 90.675 28.8 92.275
 rect metal3 27.2 [expr {$Y0 + 2.25}] 28.8 92.275

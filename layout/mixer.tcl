@@ -322,9 +322,9 @@ foreach name {r1 r2 r3 r4} x [list $bias_left $bias_right $bias_left $bias_right
 rect metal2 [lindex $bias_inner 0] 0.1 [lindex $bias_inner 1] 0.4
 
 # load resistors R5/R6 above the loads, cms between them
-set load_length 8.56
+set load_length 9.86
 foreach name {r5 r6} x [list [expr {$core_mid - 0.5 - $load_length}] [expr {$core_mid + 0.5}]] side {-1 1} {
-    place_flat $name rppd $x [expr {$load_y - 1.0}] w 2 l 7.7 bar 0 guard 0
+    place_flat $name rppd $x [expr {$load_y - 1.0}] w 2 l 9 bar 0 guard 0
     if {$side < 0} {
         set outer [expr {$x + 0.19}]
         set inner [expr {$x + $load_length - 0.19}]

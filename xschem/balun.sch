@@ -49,7 +49,7 @@ C {sg13g2_pr/rppd.sym} 860 300 0 0 {name=R2 w=5.18e-6 l=1.6e-6 model=rppd body=v
 C {lab_pin.sym} 860 270 2 1 {name=l25 lab=vdd}
 C {lab_pin.sym} 860 330 2 1 {name=l26 lab=outn}
 T {CS load} 800 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1080 300 0 0 {name=C2 model=cap_cmim w=3.75u l=3.75u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1080 300 0 0 {name=C2 model=cap_cmim w=4.9u l=4.9u m=1 spiceprefix=X}
 C {lab_pin.sym} 1080 270 2 1 {name=l27 lab=outp}
 C {lab_pin.sym} 1080 330 2 1 {name=l28 lab=vss}
 T {pole match to the CS Cgd} 1020 360 0 0 0.2 0.2 {}

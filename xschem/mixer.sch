@@ -97,11 +97,11 @@ C {lab_pin.sym} 840 600 0 0 {name=l46 lab=pgate}
 C {lab_pin.sym} 880 630 0 0 {name=l47 lab=ifn}
 C {lab_pin.sym} 880 600 0 0 {name=l48 lab=vdd}
 T {load, wide for headroom, L=0.5u for ro} 800 660 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1080 600 0 0 {name=R5 w=2e-6 l=7.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1080 600 0 0 {name=R5 w=2e-6 l=9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1080 570 2 1 {name=l49 lab=ifp}
 C {lab_pin.sym} 1080 630 2 1 {name=l50 lab=cms}
-T {sets +6 dB, no DC current} 1020 660 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1300 600 0 0 {name=R6 w=2e-6 l=7.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {sets the gain, +1.3 dB for the drawn wiring, no DC current} 1020 660 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1300 600 0 0 {name=R6 w=2e-6 l=9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 570 2 1 {name=l51 lab=cms}
 C {lab_pin.sym} 1300 630 2 1 {name=l52 lab=ifn}
 T {gain load, no DC current} 1240 660 0 0 0.2 0.2 {}

@@ -40,7 +40,7 @@ build/layout/%.gds: layout/%.tcl $(wildcard layout/*.py)
 	@test -s $@ || { echo "layout $< wrote no $@"; tail -20 build/layout/$*.log; exit 1; }
 	@if [ -f layout/finish_gds.py ]; then python3 layout/finish_gds.py $@; fi
 
-chain: netlists
+chain: netlists lvs-netlists layouts
 	signoff sim signoff/lofem.toml conv_7128 --corner tt
 
 test: pytest signoff
@@ -55,10 +55,10 @@ signoff: netlists lvs-netlists layouts
 
 # each block's shortest bench at the crossing corners, outside CI
 # signoff run and sim exit 1 when a row misses, and the table must still be written then.
-crossings: netlists
-	signoff run -j 2 crossings/lofem_crossings.toml || test $$? -eq 1
+crossings: netlists lvs-netlists layouts
+	signoff run -j 4 crossings/lofem_crossings.toml || test $$? -eq 1
 	for corner in $(CROSSINGS); do \
-	  signoff sim -j 2 crossings/lofem_crossings.toml $(CROSSING_BENCHES) --corner $$corner --out build/crossings/$$corner || test $$? -eq 1 || exit 1; \
+	  signoff sim -j 4 crossings/lofem_crossings.toml $(CROSSING_BENCHES) --corner $$corner --out build/crossings/$$corner || test $$? -eq 1 || exit 1; \
 	done
 	python3 crossings/table.py doc/crossings.md build/signoff/lofem_crossings/report.json $(CROSSINGS:%=build/crossings/%)
 

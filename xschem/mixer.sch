@@ -100,7 +100,7 @@ T {load, wide for headroom, L=0.5u for ro} 800 660 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1080 600 0 0 {name=R5 w=2e-6 l=9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1080 570 2 1 {name=l49 lab=ifp}
 C {lab_pin.sym} 1080 630 2 1 {name=l50 lab=cms}
-T {sets the gain, +1.3 dB for the drawn wiring, no DC current} 1020 660 0 0 0.2 0.2 {}
+T {sets the gain, lengthened for the drawn wiring, no DC current} 1020 660 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1300 600 0 0 {name=R6 w=2e-6 l=9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 570 2 1 {name=l51 lab=cms}
 C {lab_pin.sym} 1300 630 2 1 {name=l52 lab=ifn}

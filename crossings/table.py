@@ -48,11 +48,11 @@ def results(report, corners, benches):
     return "\n".join([
         "\n".join(lines),
         "",
-        f"Each figure and verdict comes from `signoff sim -j 2 crossings/{config}.toml {bench_list} "
+        f"Each figure and verdict comes from `signoff sim -j 4 crossings/{config}.toml {bench_list} "
         f"--corner CORNER --out build/crossings/CORNER`, one run a corner, with signoff {verdict['version']}. "
-        f"The whole configuration, run as `signoff run -j 2 crossings/{config}.toml`, ends in "
+        f"The whole configuration, run as `signoff run -j 4 crossings/{config}.toml`, ends in "
         f"SIGNOFF {verdict['verdict']}" + (f" on {', '.join(failed)}." if failed else ".")
-        + " Rows marked stretch gate nothing. Every figure is on the schematic.",
+        + " Rows marked stretch gate nothing. The balun and the mixer are extracted, the other blocks are schematics.",
     ])
 
 

@@ -26,3 +26,7 @@ With both changes the chain holds every row except the two listed before (`signo
 The gain at ss_hot and 7920 MHz keeps only 0.19 dB over the limit, against the 1.5 dB we aim for, and the compression at ss_cold keeps 0.21 dB against 0.3 dB. Both follow from the spread of gain over the corners (4.6 dB between tt and ss_hot at 7920 MHz), so more gain at ss_hot alone would need bias that tracks temperature and the rppd sheet, as `doc/crossings.md` proposes.
 
 The balun's own configuration loads it with the schematic mixer, whose wire loads are the 3 fF estimates. There the larger C2 over-corrects a little. The phase error is at most 1.4°, but the gain ratio tilts, and the worst sample reaches 1.04 dB at ff_cold (`signoff run signoff/balun.toml`).
+
+## Bench probes
+
+With the mixer extracted, `compress` gave no value at any corner, because it read the PMOS loads' saturation voltage from `@n.xdut.xcore.xmixer.xm7` and `xm8`, and the extracted netlist renumbers its devices. The bench now prints the loads' least VSD (`pmos_vsd_min_v`) without the saturation voltage beside it. `cmfb_loop` met the same problem with the Gm devices and now takes the Gm current from the mixer's supply.

@@ -1,0 +1,172 @@
+import math
+import os
+
+import pytest
+
+from lofem import model
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def case(name):
+    return os.path.join(CASES, name)
+
+
+def imbalance(gain_db=0.0, phase_deg=0.0, pair=0.0, duty=0.0, current=0.0, quad=0.0):
+    return {"gain_db": gain_db, "phase_deg": phase_deg, "gm_a2_over_a1": 1.0,
+            "quad_pair_mismatch": pair, "quad_duty_error": duty, "gm_bias_amps": 0.5e-3,
+            "gm_current_mismatch": current, "quad_lo_mismatch": quad, "lo_load_ohms": 100.0}
+
+
+# gain conversion
+
+def test_matched_available_gain_is_voltage_gain_squared():
+    assert model.available_gain(20.0, 50, 50, 50, 50) == pytest.approx(100.0)
+
+
+def test_available_gain_across_unequal_resistances():
+    # 100 * (200/250)^2 * (2000/1000)^2 * 50/1000 = 12.8
+    gain = model.available_gain(20.0, 50, 200, 1000, 1000)
+    assert model.ratio_to_db(gain) == pytest.approx(11.0721, abs=1e-4)
+    assert model.voltage_gain_db(gain, 50, 200, 1000, 1000) == pytest.approx(20.0)
+
+
+def test_node_volts_and_available_power_agree():
+    assert model.available_dbm_to_node_volts(-40.0, 50, 50) == pytest.approx(3.1623e-3, rel=1e-4)
+    assert model.node_volts_to_available_dbm(6.3246e-3, 50, 1e12) == pytest.approx(-40.0, abs=1e-3)
+
+
+# cascade
+
+def test_friis_two_stages():
+    # 1.58489 + (10 - 1) / 31.6228 = 1.86950
+    factor = model.cascade_noise_factor([model.db_to_ratio(2.0), model.db_to_ratio(10.0)],
+                                        [model.db_to_ratio(15.0), 1.0])
+    assert factor == pytest.approx(1.86950, abs=1e-5)
+    assert model.ratio_to_db(factor) == pytest.approx(2.7173, abs=1e-4)
+
+
+def test_iip3_two_equal_stages():
+    # 1/P = 1/1 mW + 10/1 mW
+    assert model.cascade_intercept_dbm([0.0, 0.0], [10.0, 1.0]) == pytest.approx(-10.4139, abs=1e-4)
+
+
+@pytest.mark.parametrize("intercepts, gains, expected", [
+    ([-10.0, 10.0], [100.0, 1.0], -13.0103),
+    ([10.0, -10.0], [1.0, 100.0], -10.0432),
+])
+def test_iip3_in_both_orders(intercepts, gains, expected):
+    assert model.cascade_intercept_dbm(intercepts, gains) == pytest.approx(expected, abs=1e-4)
+
+
+def test_ip1db_to_iip3_of_a_cubic():
+    assert model.iip3_from_ip1db(-20.0) == pytest.approx(-10.364, abs=1e-3)
+    assert model.ip1db_from_iip3(-10.0) == pytest.approx(-19.636, abs=1e-3)
+
+
+def test_cubic_fit_from_two_levels():
+    # a1 = 10, IIP3 = -10 dBm: A^2 = 0.01 V^2 and a3 = -(4/3) 10 / 0.01, so the gain is 9.9 at -30 dBm and 9 at -20 dBm
+    a1, a3 = model.fit_cubic([-30.0, -20.0], [19.9127, 19.0849])
+    assert a1 == pytest.approx(10.0, rel=1e-4)
+    assert a3 == pytest.approx(-1333.33, rel=1e-3)
+    assert model.iip3_from_cubic(a1, a3) == pytest.approx(-10.0, abs=1e-3)
+
+
+def test_cubic_fit_needs_two_levels():
+    with pytest.raises(model.ModelError, match="two or more"):
+        model.fit_cubic([-30.0, -30.0], [19.9, 19.9])
+
+
+# imbalance
+
+@pytest.mark.parametrize("gain_db, phase_deg, expected", [
+    (0.0, 10.0, math.tan(math.radians(5.0))),
+    (1.0, 0.0, 0.122018 / 2.122018),
+    (-1.0, 0.0, 0.122018 / 2.122018),
+])
+def test_common_mode_fraction(gain_db, phase_deg, expected):
+    assert model.common_mode_fraction(gain_db, phase_deg) == pytest.approx(expected, rel=1e-4)
+
+
+def test_iip2_balanced_drive_through_pair_mismatch():
+    # V = (2/pi) 4 / (1 * 10 * 0.01) = 25.4648 V at a matched input
+    assert model.mixer_iip2_dbm(imbalance(pair=0.01), 10.0, 50, 50) == pytest.approx(38.1188, abs=1e-3)
+
+
+@pytest.mark.parametrize("gain_db", [1.0, -1.0])
+def test_iip2_pure_amplitude_imbalance_in_both_signs(gain_db):
+    # V = (2/pi) (1 + k) / |1 - k| / (10 * 0.01) = 110.713 V for k = 1 dB or -1 dB
+    figure = model.mixer_iip2_dbm(imbalance(gain_db=gain_db, duty=0.01), 10.0, 50, 50)
+    assert figure == pytest.approx(50.884, abs=1e-3)
+
+
+@pytest.mark.parametrize("phase_deg", [10.0, -10.0])
+def test_iip2_pure_phase_imbalance_in_both_signs(phase_deg):
+    # the beat is unchanged, and the wanted drive falls by cos^2(5 deg) in V, 40 log10 cos(5 deg) in power
+    figure = model.mixer_iip2_dbm(imbalance(phase_deg=phase_deg, pair=0.01), 10.0, 50, 50)
+    assert figure == pytest.approx(38.0526, abs=1e-3)
+    assert model.mixer_iip2_dbm(imbalance(phase_deg=phase_deg, duty=0.01), 10.0, 50, 50) == math.inf
+
+
+@pytest.mark.parametrize("pair, duty", [(0.01, 0.01), (0.01, -0.01), (-0.01, 0.01)])
+def test_iip2_adds_both_leaks_whatever_their_signs(pair, duty):
+    # B = 0.01 (1 + 1.258925) / 2 + 0.01 * 0.258925 = 0.0138839, V = (2/pi) 4.502961 / (10 B) = 20.6475 V
+    figure = model.mixer_iip2_dbm(imbalance(gain_db=1.0, pair=pair, duty=duty), 10.0, 50, 50)
+    assert figure == pytest.approx(36.2974, abs=1e-3)
+
+
+def test_offset_to_duty_error():
+    assert model.offset_to_duty_error(0.01, 0.3) == pytest.approx(2 / math.pi * math.asin(1 / 30), rel=1e-9)
+    assert model.offset_to_duty_error(-0.01, 0.3) == pytest.approx(-0.021225, rel=1e-4)
+
+
+def test_lo_feedthrough_from_gm_current_mismatch():
+    # (4/pi) 0.5 mA 0.01 = 6.3662 uA, into 100 ohm: 2.0264 nW
+    assert model.lo_feedthrough_dbm(imbalance(current=0.01)) == pytest.approx(-56.933, abs=1e-3)
+    assert model.lo_feedthrough_dbm(imbalance(current=-0.01)) == pytest.approx(-56.933, abs=1e-3)
+
+
+def test_lo_feedthrough_takes_the_worse_sign():
+    assert model.lo_feedthrough_dbm(imbalance(current=0.01, quad=-0.01)) == pytest.approx(-50.912, abs=1e-3)
+
+
+# parameter file and command line
+
+def test_chain_figures_of_a_known_file():
+    figures = model.chain_figures(model.load_parameters(case("model_params.json")))
+    assert figures["cg_db"] == pytest.approx(22.5)
+    # noiseless mixer and buffer, so only the LNA and balun count
+    assert figures["nf_db"] == pytest.approx(2.7173, abs=1e-4)
+    # drive gain 18 dB: V = (8/pi) / (7.9433 * 0.01) = 32.0584 V
+    assert figures["iip2_dbm"] == pytest.approx(40.1188, abs=1e-3)
+    assert figures["lo_feedthrough_dbm"] == pytest.approx(-56.933, abs=1e-3)
+
+
+def test_missing_file_fails():
+    with pytest.raises(model.ModelError, match="no such parameter file"):
+        model.load_parameters(case("model_params_absent.json"))
+
+
+@pytest.mark.parametrize("name, message", [
+    ("model_params_garbled.json", "not JSON"),
+    ("model_params_nan.json", "stages.balun.nf_db is nan, not a finite number"),
+    ("model_params_string.json", "stages.balun.av_db is '3', not a number"),
+    ("model_params_missing_key.json", "missing stages.balun.r_out_ohms"),
+    ("model_params_missing_stage.json", "missing stage mixer"),
+])
+def test_bad_file_fails(name, message):
+    with pytest.raises(model.ModelError, match=message) as error:
+        model.load_parameters(case(name))
+    assert name in str(error.value)
+
+
+def test_command_line_prints_figures(capsys):
+    assert model.main([case("model_params.json")]) == 0
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(lines["cg_db"]) == pytest.approx(22.5)
+    assert set(lines) >= {"cg_db", "ip1db_dbm", "iip3_dbm", "nf_db", "iip2_dbm", "lo_feedthrough_dbm"}
+
+
+def test_command_line_refuses_with_exit_status(capsys):
+    assert model.main([case("model_params_nan.json")]) == 1
+    assert "refused" in capsys.readouterr().err

@@ -24,3 +24,16 @@ The project holds no copy of these sources, and they are cited by their publishe
 The model simulates nothing. Every stage figure comes from the parameter file, so its noise figure is only as good as the mixer and buffer noise factors given there, which are estimates rather than transistor noise runs. Stages are memoryless and resistive, so the 0.5 pF load, the balun's phase slope across a tone pair and any AM-to-PM are left out. The quad's own IM2 (its switching-pair mechanism, set by the capacitance at the pairs' common source), self-mixing and the Gm devices' own a₂ mismatch are not modelled, so the model's IIP2 is optimistic wherever they matter.
 
 The `model` and `model_mismatch` benches that write the parameter file from block simulations at each corner are not built yet, so the rows model_ip1db and model_agreement stay pending. Until then the model runs only on the hand-chosen files under `tests/cases/`, which are test inputs, not figures of the design.
+
+## The model bench
+
+`lofem/model_bench.py` is the `model` bench of `signoff/lofem.toml`, a command that signoff runs once per corner. It writes two decks around its own copy of the core with the corner's header and netlist (the balun and mixer extracted). The AC deck gives each stage's voltage gain and port resistances at 7128 MHz (264 MHz for the IF buffer) and the stages' noise from `.noise`. The mixer's noise figure is an estimate, from its static-LO output noise at the IF over its switching conversion gain, and it says so in its log. The transient deck runs the chain at −45 and −25 dBm as `compress` does and takes each stage's gain at both levels from coherent lines at `d2`, `rfp`/`rfn`, `ifp`/`ifn` and the IF port. A two-point cubic fit then gives each stage's IIP3 and 1 dB point. The bench writes `model.json` for the corner, runs the model on it and prints the model's figures with `cg_error_db`, the model's conversion gain against the chain's own at −45 dBm.
+
+| corner | model cg (dB) | chain cg, −45 dBm (dB) | cg_error_db | model IP1dB (dBm) | model IIP3 (dBm) | chain IIP3, own curve (dBm) | model NF (dB) |
+|---|---|---|---|---|---|---|---|
+| tt | 23.51 | 23.36 | 0.16 | −26.86 | −17.23 | −12.48 | 7.92 |
+| ss_cold | 23.26 | 23.06 | 0.20 | −28.02 | −18.38 | −14.43 | 7.62 |
+| ss_hot | 18.65 | 18.46 | 0.19 | −24.10 | −14.46 | −12.14 | 11.64 |
+| ff_cold | 24.82 | 24.67 | 0.15 | −28.01 | −18.37 | −11.62 | 6.54 |
+
+These come from `signoff sim -j 4 signoff/lofem.toml model`. The agreement row holds at every corner. The IP1dB row misses, and the reason is in the model rather than the chain. The LNA's gain rises between the two levels while the balun and mixer compress, and the cascade adds every third-order term in phase, so the LNA's expansion is counted as compression. The chain's own gain curve gives an IIP3 4 to 7 dB above the model's. A cascade that keeps the sign of each stage's third-order term is the next step. The NF is a model figure built on the mixer's estimated noise.

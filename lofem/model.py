@@ -106,20 +106,26 @@ def cascade_noise_factor(factors, gains):
     return total
 
 
-def cascade_intercept_dbm(intercepts_dbm, gains):
-    """Input-referred cascade: 1/P = 1/P1 + G1/P2 + G1 G2/P3 + ..., in linear power.
+def cascade_intercept_dbm(intercepts_dbm, gains, signs=None):
+    """Input-referred cascade: 1/P = s1/P1 + s2 G1/P2 + s3 G1 G2/P3 + ..., in linear power.
 
     Each stage's intercept is its own input-referred figure in available power from the
-    previous stage, and gains are the available gains. Every stage's distortion is added in
-    phase, which is the worst case. For IIP3 this is B. Razavi, "RF Microelectronics", 2nd ed.,
-    chapter "Basic Concepts in RF Design", section "Effects of Nonlinearity", on cascaded
-    nonlinear stages. Applied to the 1 dB compression point it is a first-order estimate only,
-    because compression is not a small-signal product and the stages do not compress together.
+    previous stage, and gains are the available gains. The sign s is +1 for a stage whose
+    third-order term compresses and -1 for one that expands, so an expanding stage offsets the
+    others, as the real a3 terms of memoryless stages do (B. Razavi, "RF Microelectronics",
+    2nd ed., chapter "Basic Concepts in RF Design", section "Effects of Nonlinearity", on
+    cascaded nonlinear stages). With every sign +1 the stages add in phase, the worst case.
+    Applied to the 1 dB compression point it is a first-order estimate only, because
+    compression is not a small-signal product and the stages do not compress together. A chain
+    whose terms sum to expansion has no such point, and gives infinity.
     """
+    signs = signs or [1] * len(intercepts_dbm)
     reciprocal, preceding = 0.0, 1.0
     for index, intercept in enumerate(intercepts_dbm):
-        reciprocal += preceding / dbm_to_watts(intercept)
+        reciprocal += signs[index] * preceding / dbm_to_watts(intercept)
         preceding *= gains[index]
+    if reciprocal <= 0:
+        return math.inf
     return watts_to_dbm(1 / reciprocal)
 
 
@@ -320,6 +326,8 @@ def load_parameters(path):
     stages.NAME.nf_db     dB     noise figure with the previous stage's r_out as its source
     stages.NAME.ip1db_dbm dBm    input 1 dB compression point, available power from that source
     stages.NAME.iip3_dbm  dBm    input IP3, available power per tone from that source
+    stages.NAME.a3_sign          optional, 1 where the third-order term compresses (the
+                                 default) and -1 where it expands
 
     NAME is each of lna, balun, mixer and ifbuf. Differential ports use differential voltages and
     resistances. The optional object "imbalance" holds:
@@ -365,6 +373,10 @@ def load_parameters(path):
     for name in STAGES:
         stage = section(stages, name, f"stage {name}", path)
         parameters["stages"][name] = numbers(stage, STAGE_KEYS, f"stages.{name}.", path)
+        if "a3_sign" in stage:
+            if stage["a3_sign"] not in (1, -1) or isinstance(stage["a3_sign"], bool):
+                raise ModelError(f"{path}: stages.{name}.a3_sign must be 1 or -1")
+            parameters["stages"][name]["a3_sign"] = stage["a3_sign"]
     unknown = sorted(set(stages) - set(STAGES))
     if unknown:
         raise ModelError(f"{path}: unknown stage {unknown[0]}")
@@ -393,12 +405,13 @@ def chain_figures(parameters):
     stages = [parameters["stages"][name] for name in STAGES]
     gains = stage_gains(parameters)
     factors = [db_to_ratio(stage["nf_db"]) for stage in stages]
+    signs = [stage.get("a3_sign", 1) for stage in stages]
 
     figures = {
         "cg_db": sum(stage["av_db"] for stage in stages),
         "gain_available_db": ratio_to_db(math.prod(gains)),
-        "ip1db_dbm": cascade_intercept_dbm([stage["ip1db_dbm"] for stage in stages], gains),
-        "iip3_dbm": cascade_intercept_dbm([stage["iip3_dbm"] for stage in stages], gains),
+        "ip1db_dbm": cascade_intercept_dbm([stage["ip1db_dbm"] for stage in stages], gains, signs),
+        "iip3_dbm": cascade_intercept_dbm([stage["iip3_dbm"] for stage in stages], gains, signs),
         "nf_db": ratio_to_db(cascade_noise_factor(factors, gains)),
     }
 

@@ -322,9 +322,10 @@ def run():
         amplitude, compressing = cubic_iip3_volts(stage_input[name], stage_gain[name])
         iip3 = model.node_volts_to_available_dbm(amplitude, sources[index], resistance[name][0])
         if not compressing:
-            notes.append(f"{name} expands between the two levels, so its intercept is an expansion figure")
+            notes.append(f"{name} expands between the two levels, so its third-order term offsets the others")
         stages[name] = {"av_db": av[name], "r_in_ohms": resistance[name][0], "r_out_ohms": resistance[name][1],
-                        "iip3_dbm": iip3, "ip1db_dbm": model.ip1db_from_iip3(iip3)}
+                        "iip3_dbm": iip3, "ip1db_dbm": model.ip1db_from_iip3(iip3),
+                        "a3_sign": 1 if compressing else -1}
 
     # noise factors, each against the previous stage's output resistance
     gains = [model.available_gain(stages[name]["av_db"], sources[index], stages[name]["r_in_ohms"],

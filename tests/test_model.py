@@ -1,3 +1,4 @@
+import json
 import math
 import os
 
@@ -170,3 +171,22 @@ def test_command_line_prints_figures(capsys):
 def test_command_line_refuses_with_exit_status(capsys):
     assert model.main([case("model_params_nan.json")]) == 1
     assert "refused" in capsys.readouterr().err
+
+
+def test_expanding_stage_offsets_the_cascade():
+    # 1/P = -1/1 mW + 10/1 mW = 9/mW, so P = 0.1111 mW
+    assert model.cascade_intercept_dbm([0.0, 0.0], [10.0, 1.0], [-1, 1]) == pytest.approx(-9.5424, abs=1e-4)
+    # in phase: 11/mW
+    assert model.cascade_intercept_dbm([0.0, 0.0], [10.0, 1.0], [1, 1]) == pytest.approx(-10.4139, abs=1e-4)
+    # the other order: 1/P = 1 - 10 < 0, the chain expands and has no intercept
+    assert model.cascade_intercept_dbm([0.0, 0.0], [10.0, 1.0], [1, -1]) == math.inf
+
+
+def test_bad_a3_sign_is_refused(tmp_path):
+    with open(os.path.join(CASES, "model_params.json")) as handle:
+        data = json.load(handle)
+    data["stages"]["lna"]["a3_sign"] = 2
+    path = tmp_path / "params.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(model.ModelError, match="a3_sign"):
+        model.load_parameters(str(path))

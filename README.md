@@ -13,7 +13,7 @@ LOFEM is a receiver front-end IP for a UWB radio on IHP SG13G2. It takes a singl
 
 ## Status and results
 
-The whole chain converts at every corner, and the balun and the mixer core are drawn in Magic and extracted. `signoff run signoff/lofem.toml` simulates the chain with the extracted balun and mixer and the other blocks as schematics, and ends in SIGNOFF OPEN: the LNA noise figure at ss_hot and the balun gain mismatch are still missed. The behavioural model (`lofem/model.py`) takes its parameters from the `model` bench at each corner and agrees with the chain's conversion gain within 0.2 dB, with a model IP1dB of −24.1 dBm at worst (ss_cold, `doc/notes/model.md`). Its IIP2 bench (`model_mismatch`), the model's planted fault and the datasheet are not built yet. `signoff/mixer.toml` ends in SIGNOFF PASS and `signoff/balun.toml` in SIGNOFF OPEN on its gain mismatch. Every unmet row and every part not built yet is listed in `signoff/pending` with its reason.
+The whole chain converts at every corner, and the balun and the mixer core are drawn in Magic and extracted. `signoff run signoff/lofem.toml` simulates the chain with the extracted balun and mixer and the other blocks as schematics, and ends in SIGNOFF OPEN: the LNA noise figure at ss_hot and the balun gain mismatch are still missed. The behavioural model (`lofem/model.py`) takes its parameters from the `model` bench at each corner and agrees with the chain's conversion gain within 0.2 dB, with a model IP1dB of −24.1 dBm and a model IIP3 of −14.5 dBm at worst (ss_cold, `doc/notes/model.md`; the IIP3 row is a stretch row). Its IIP2 bench (`model_mismatch`), the model's planted fault and the datasheet are not built yet. `signoff/mixer.toml` ends in SIGNOFF PASS and `signoff/balun.toml` in SIGNOFF OPEN on its gain mismatch. Every unmet row and every part not built yet is listed in `signoff/pending` with its reason.
 
 The table gives each row at each corner twice. The schematic figures come from `signoff run signoff/lofem.toml` at commit c9632d0, before the drawn blocks entered the chain, and the extracted ones from the same command at the present commit. The bias and IF-buffer rows were run at c9632d0 with `signoff sim signoff/lofem.toml BENCH --corner CORNER`, before they became rows. The balun rows give the worst of 16 mismatch samples at each corner.
 

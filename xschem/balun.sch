@@ -52,7 +52,7 @@ T {CS load} 800 360 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1080 300 0 0 {name=C2 model=cap_cmim w=4.9u l=4.9u m=1 spiceprefix=X}
 C {lab_pin.sym} 1080 270 2 1 {name=l27 lab=outp}
 C {lab_pin.sym} 1080 330 2 1 {name=l28 lab=vss}
-T {pole match to the CS Cgd} 1020 360 0 0 0.2 0.2 {}
+T {pole match to the CS Cgd and to the drawn mixer gates on the larger CS load} 1020 360 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 200 600 0 0 {name=C3 model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
 C {lab_pin.sym} 200 570 2 1 {name=l29 lab=vbcg}
 C {lab_pin.sym} 200 630 2 1 {name=l30 lab=vss}

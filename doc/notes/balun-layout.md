@@ -38,7 +38,7 @@ The shorter contact strips add some source and drain resistance along the finger
 
 Magic extracts 117 fF of wiring capacitance in total. The outputs see 10.0 fF (`outp`, of which 3.8 fF goes to `src`) and 6.7 fF (`outn`), against the 3 fF each that the schematic assumed. `src` carries 43 fF, mostly the Metal5 bottom plates of C1 and C8.
 
-The table gives the worst of 16 mismatch samples at each corner from `signoff run signoff/balun.toml`, next to the schematic from `signoff sim signoff/balun.toml balun_ac --corner NAME --schematic`.
+The table gives the worst of 16 mismatch samples at each corner from `signoff run signoff/balun.toml` at commit ac80b02, with the 3.75 µm C2 of that commit, next to the schematic from `signoff sim signoff/balun.toml balun_ac --corner NAME --schematic`.
 
 | Corner | Gain mismatch, extracted | Gain mismatch, schematic | Phase error, extracted | Phase error, schematic |
 |---|---|---|---|---|
@@ -48,3 +48,5 @@ The table gives the worst of 16 mismatch samples at each corner from `signoff ru
 | ff_cold | 0.81 dB | 0.82 dB | 3.6° | 1.8° |
 
 The phase row is met at every corner with about 1.2° to spare. The gain row misses the 0.6 dB limit by the same amount as the schematic, because the CG/CS current ratio follows `vdd` while M4 has no cascode, and it stays listed in `signoff/pending`. About 2° of phase is still lost to the layout. Of that, about 1.4° comes from the 5.4 fF between `outn` and `vss`, spread over the finger strips, the `outn` bar and its strap, so it has no single cause left to remove.
+
+C2 has since grown to 4.9 µm for the drawn mixer's load (see the note on the chain with the drawn core). Loaded by the schematic mixer, as this configuration does, the balun now gives at most 1.4° of phase error and 1.04 dB of gain mismatch at ff_cold (`signoff run signoff/balun.toml`, commit e8865dc).

@@ -62,6 +62,6 @@ After the balun change the compression at ss_cold was 1.05 dB, most of it in the
 | ss_hot | 0.38 dB | 20.77 dB | 0.311 V | 0.111 V | 0.119 V |
 | ff_cold | 0.40 dB | 25.71 dB | 0.262 V | 0.014 V | 0.414 V |
 
-These come from `compress` in `signoff run signoff/lofem.toml` on the schematic. The row now holds at every corner. The change cost 1.4 to 1.5 dB of conversion gain at ss_cold and ss_hot and 0.2 dB at tt, and `conv_7920` at ss_hot fell from 20.16 to 18.62 dB, which still keeps 1.1 dB over the 17.5 dB that the plan holds there. `bias_op` still finds every branch within 7.3% of its current at ss_cold and 4.9% at ff_cold, and the CMFB phase margin is 71.0° at ss_cold. The mixer loads still sit short of the 0.05 V of margin that the budget asks for at tt and ff_cold.
+These come from `compress` in `signoff run signoff/lofem.toml` on the schematic at commit c9632d0, when the bench still printed the loads' margin against their saturation voltage. The row now holds at every corner. The change cost 1.4 to 1.5 dB of conversion gain at ss_cold and ss_hot and 0.2 dB at tt, and `conv_7920` at ss_hot fell from 20.16 to 18.62 dB, which still keeps 1.1 dB over the 17.5 dB that the plan holds there. `bias_op` still finds every branch within 7.3% of its current at ss_cold and 4.9% at ff_cold, and the CMFB phase margin is 71.0° at ss_cold. The mixer loads still sit short of the 0.05 V of margin that the budget asks for at tt and ff_cold.
 
 The tables of compression and gain come from `compress`, `conv_3432`, `conv_7920` and `balun_ac`.

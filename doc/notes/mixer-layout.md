@@ -60,7 +60,7 @@ The present floorplan removes the trunks and the long buses, and keeps every sig
 | vss–xp, vss–xn | 20.3, 14.2 | 12.4, 15.7 |
 | gp–vss, gn–vss | 13.5, 10.0 | 9.3, 9.9 |
 
-With the extracted mixer in the chain, `signoff sim signoff/lofem.toml conv_7128 --corner tt` gives a conversion gain of 23.16 dB, against 21.29 dB for the first layout, 24.73 dB on the schematic and 24.82 dB with every wiring cap deleted. The remaining 1.7 dB mostly comes from inside the rows, where the layout can do little more:
+With the extracted mixer in the chain and the balun still a schematic, `signoff sim signoff/lofem.toml conv_7128 --corner tt` gave a conversion gain of 23.16 dB (this layout as committed in 53cfd69, run from a working copy whose `signoff/lofem.toml` listed only the mixer's layout), against 21.29 dB for the first layout, 24.73 dB on the schematic and 24.82 dB with every wiring cap deleted. The remaining 1.7 dB mostly comes from inside the rows, where the layout can do little more:
 
 - gn–gp (6.8 fF, worth about 0.3 dB on its own) sits at the gate contacts and risers of the Gm rows, where a gp finger and a gn finger face each other across every other source stripe. The common-centroid pattern needs these boundaries.
 - The quad couples its sources to its drains (about 33 fF in total, worth about 0.4 dB) along the 4 µm Metal1 stripes and the Metal2 drops below them. Leaving out the generator's Metal2 on the stripes took off about a third of it.
@@ -77,6 +77,6 @@ With the extracted mixer in the chain, `signoff sim signoff/lofem.toml conv_7128
 
 ## Results
 
-`signoff run signoff/mixer.toml` gives zero DRC errors, an LVS match and 251.5 fF of wiring capacitance (C only). The `swapped_drain` fault (`tests/faults/mixer_swapped_drain.patch`) is caught by LVS.
+`signoff run signoff/mixer.toml` gives zero DRC errors, an LVS match and 251.5 fF of wiring capacitance (C only) at commit 53cfd69, and 252.4 fF since the load pair was lengthened (commit cbf190b). The `swapped_drain` fault (`tests/faults/mixer_swapped_drain.patch`) is caught by LVS.
 
 The `cmfb_pm` row first gave no value. `benches/cmfb_loop.sp` read the Gm current from `@n.xdut.xmixer.xm1` and `xm2`, and the extracted netlist renumbers its devices, so ngspice reported an error and signoff discarded the run. In DC all of the Gm current flows through the PMOS loads, so the bench now takes it as `i(vmixer)`. The row holds on the extracted mixer at every corner, worst 70.3° at ss_cold (`signoff run signoff/mixer.toml`).

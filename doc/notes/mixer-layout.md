@@ -79,4 +79,4 @@ With the extracted mixer in the chain and the balun still a schematic, `signoff 
 
 `signoff run signoff/mixer.toml` gives zero DRC errors, an LVS match and 251.5 fF of wiring capacitance (C only) at commit 53cfd69, and 252.4 fF since the load pair was lengthened (commit cbf190b). The `swapped_drain` fault (`tests/faults/mixer_swapped_drain.patch`) is caught by LVS.
 
-The `cmfb_pm` row first gave no value. `benches/cmfb_loop.sp` read the Gm current from `@n.xdut.xmixer.xm1` and `xm2`, and the extracted netlist renumbers its devices, so ngspice reported an error and signoff discarded the run. In DC all of the Gm current flows through the PMOS loads, so the bench now takes it as `i(vmixer)`. The row holds on the extracted mixer at every corner, worst 70.3° at ss_cold (`signoff run signoff/mixer.toml`).
+The `cmfb_pm` row first gave no value. `benches/cmfb_loop.sp` read the Gm current from `@n.xdut.xmixer.xm1` and `xm2`, and the extracted netlist renumbers its devices, so ngspice reported an error and signoff discarded the run. In DC all of the Gm current flows through the PMOS loads, so the bench now takes it as `i(vmixer)`. The row holds on the extracted mixer at every corner, worst 70.3° at ss_cold (`signoff run signoff/mixer.toml` at commit 244c1e1) and 69.7° with the present layout and load pair (commit e8865dc), within 1.5° of the schematic.

@@ -15,6 +15,8 @@ import sys
 
 STAGES = ("lna", "balun", "mixer", "ifbuf")
 STAGE_KEYS = ("av_db", "r_in_ohms", "r_out_ohms", "nf_db", "ip1db_dbm", "iip3_dbm")
+# the stage figures that the IIP2 alone needs, for a file that holds no more
+DRIVE_KEYS = {"lna": ("av_db", "r_in_ohms"), "balun": ("av_db",)}
 TOP_KEYS = ("source_ohms", "load_ohms")
 IMBALANCE_KEYS = ("gain_db", "phase_deg", "gm_a2_over_a1", "quad_pair_mismatch", "quad_duty_error",
                   "gm_bias_amps", "gm_current_mismatch", "quad_lo_mismatch", "lo_load_ohms")
@@ -310,7 +312,7 @@ def numbers(data, keys, prefix, path):
     return values
 
 
-def load_parameters(path):
+def load_parameters(path, imbalance_only=False):
     """Read and check one corner's parameter file, or raise ModelError naming the file and key.
 
     The file holds one JSON object per corner run:
@@ -347,6 +349,9 @@ def load_parameters(path):
         lo_load_ohms          ohm    magnitude of the mixer's differential output impedance at f_LO
 
     When "imbalance" is present every one of its keys must be given.
+
+    With imbalance_only the file need hold no more than corner, source_ohms, stages.lna.av_db,
+    stages.lna.r_in_ohms, stages.balun.av_db and the imbalance object, which is then required.
     """
     if not os.path.isfile(path):
         raise ModelError(f"{path}: no such parameter file")
@@ -366,9 +371,18 @@ def load_parameters(path):
     if not isinstance(corner, str) or not corner:
         raise ModelError(f"{path}: missing corner name")
     parameters = {"corner": corner}
-    parameters.update(numbers(data, TOP_KEYS, "", path))
-
     stages = section(data, "stages", "stages", path)
+    if imbalance_only:
+        parameters.update(numbers(data, ("source_ohms",), "", path))
+        parameters["stages"] = {}
+        for name, keys in DRIVE_KEYS.items():
+            stage = section(stages, name, f"stage {name}", path)
+            parameters["stages"][name] = numbers(stage, keys, f"stages.{name}.", path)
+        imbalance = section(data, "imbalance", "imbalance", path)
+        parameters["imbalance"] = numbers(imbalance, IMBALANCE_KEYS, "imbalance.", path)
+        return parameters
+
+    parameters.update(numbers(data, TOP_KEYS, "", path))
     parameters["stages"] = {}
     for name in STAGES:
         stage = section(stages, name, f"stage {name}", path)
@@ -416,23 +430,32 @@ def chain_figures(parameters):
     }
 
     if "imbalance" in parameters:
-        imbalance = parameters["imbalance"]
-        drive_gain = 10 ** ((parameters["stages"]["lna"]["av_db"] + parameters["stages"]["balun"]["av_db"]) / 20)
-        figures["iip2_dbm"] = mixer_iip2_dbm(imbalance, drive_gain, parameters["source_ohms"],
-                                             parameters["stages"]["lna"]["r_in_ohms"])
-        figures["lo_feedthrough_dbm"] = lo_feedthrough_dbm(imbalance)
+        figures.update(imbalance_figures(parameters))
     return figures
+
+
+def imbalance_figures(parameters):
+    """IIP2 at rf_in and the LO line at the mixer output, from the imbalance and the drive to the Gm gates."""
+    imbalance = parameters["imbalance"]
+    lna, balun = parameters["stages"]["lna"], parameters["stages"]["balun"]
+    drive_gain = 10 ** ((lna["av_db"] + balun["av_db"]) / 20)
+    return {
+        "iip2_dbm": mixer_iip2_dbm(imbalance, drive_gain, parameters["source_ohms"], lna["r_in_ohms"]),
+        "lo_feedthrough_dbm": lo_feedthrough_dbm(imbalance),
+    }
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("parameters", help="JSON parameter file, relative to $SIGNOFF_DIR when that is set")
+    parser.add_argument("--imbalance", action="store_true",
+                        help="print only iip2_dbm and lo_feedthrough_dbm, from a file of the drive and imbalance alone")
     arguments = parser.parse_args(argv)
 
     path = os.path.join(os.environ.get("SIGNOFF_DIR", ""), arguments.parameters)
     try:
-        parameters = load_parameters(path)
-        figures = chain_figures(parameters)
+        parameters = load_parameters(path, arguments.imbalance)
+        figures = imbalance_figures(parameters) if arguments.imbalance else chain_figures(parameters)
     except ModelError as error:
         print(f"model: refused: {error}", file=sys.stderr)
         return 1

@@ -190,3 +190,55 @@ def test_bad_a3_sign_is_refused(tmp_path):
     path.write_text(json.dumps(data))
     with pytest.raises(model.ModelError, match="a3_sign"):
         model.load_parameters(str(path))
+
+
+# imbalance figures alone
+
+def drive_and_imbalance(path):
+    with open(os.path.join(CASES, "model_params.json")) as handle:
+        data = json.load(handle)
+    lna, balun = data["stages"]["lna"], data["stages"]["balun"]
+    data["stages"] = {"lna": {"av_db": lna["av_db"], "r_in_ohms": lna["r_in_ohms"]},
+                      "balun": {"av_db": balun["av_db"]}}
+    del data["load_ohms"]
+    path.write_text(json.dumps(data))
+    return data
+
+
+def test_imbalance_file_gives_the_figures_of_the_full_file(tmp_path):
+    path = tmp_path / "drive.json"
+    drive_and_imbalance(path)
+    figures = model.imbalance_figures(model.load_parameters(str(path), imbalance_only=True))
+    assert set(figures) == {"iip2_dbm", "lo_feedthrough_dbm"}
+    assert figures["iip2_dbm"] == pytest.approx(40.1188, abs=1e-3)
+    assert figures["lo_feedthrough_dbm"] == pytest.approx(-56.933, abs=1e-3)
+
+
+@pytest.mark.parametrize("remove, message", [
+    (lambda data: data.pop("imbalance"), "missing imbalance"),
+    (lambda data: data["stages"]["lna"].pop("r_in_ohms"), "missing stages.lna.r_in_ohms"),
+    (lambda data: data["imbalance"].pop("quad_lo_mismatch"), "missing imbalance.quad_lo_mismatch"),
+])
+def test_imbalance_file_refuses_a_missing_key(tmp_path, remove, message):
+    path = tmp_path / "drive.json"
+    data = drive_and_imbalance(path)
+    remove(data)
+    path.write_text(json.dumps(data))
+    with pytest.raises(model.ModelError, match=message):
+        model.load_parameters(str(path), imbalance_only=True)
+
+
+def test_full_file_refuses_the_imbalance_file(tmp_path):
+    path = tmp_path / "drive.json"
+    drive_and_imbalance(path)
+    with pytest.raises(model.ModelError, match="missing load_ohms"):
+        model.load_parameters(str(path))
+
+
+def test_command_line_prints_the_imbalance_figures_alone(tmp_path, capsys):
+    path = tmp_path / "drive.json"
+    drive_and_imbalance(path)
+    assert model.main(["--imbalance", str(path)]) == 0
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert set(lines) == {"iip2_dbm", "lo_feedthrough_dbm"}
+    assert float(lines["iip2_dbm"]) == pytest.approx(40.1188, abs=1e-3)

@@ -23,7 +23,7 @@ The project holds no copy of these sources, and they are cited by their publishe
 
 The model simulates nothing. Every stage figure comes from the parameter file, so its noise figure is only as good as the mixer and buffer noise factors given there, which are estimates rather than transistor noise runs. Stages are memoryless and resistive, so the 0.5 pF load, the balun's phase slope across a tone pair and any AM-to-PM are left out. The quad's own IM2 (its switching-pair mechanism, set by the capacitance at the pairs' common source), self-mixing and the Gm devices' own a₂ mismatch are not modelled, so the model's IIP2 is optimistic wherever they matter.
 
-The `model` and `model_mismatch` benches that write the parameter file from block simulations at each corner are not built yet, so the rows model_ip1db and model_agreement stay pending. Until then the model runs only on the hand-chosen files under `tests/cases/`, which are test inputs, not figures of the design.
+The `model` bench writes the parameter file of each corner and the `model_mismatch` bench the imbalance of each mismatch sample, both from block simulations (below). The hand-chosen files under `tests/cases/` are test inputs, not figures of the design.
 
 ## The model bench
 
@@ -36,8 +36,53 @@ The `model` and `model_mismatch` benches that write the parameter file from bloc
 | ss_hot | 18.65 | 18.46 | 0.19 | −22.23 | −12.60 | −12.14 | 11.64 |
 | ff_cold | 24.82 | 24.67 | 0.15 | −19.72 | −10.09 | −11.62 | 6.54 |
 
-These come from `signoff sim -j 4 signoff/lofem.toml model`, and every model row holds at every corner. The NF is a model figure built on the mixer's estimated noise.
+These come from `signoff sim -j 4 signoff/lofem.toml model` at commit b770e6b, and every model row holds at every corner. The same command at tt on commit bd1f4fb, whose cells differ only in a comment, gave −21.99 dBm and 0.16 dB again. The NF is a model figure built on the mixer's estimated noise.
+
+## The model_mismatch bench
+
+`lofem/model_mismatch_bench.py` is the `model_mismatch` bench of `signoff/lofem.toml`. Signoff runs it once for each mismatch sample of the stretch row model_iip2, which asks for 16 samples at tt, and each run fits the imbalance of its own sample. The bench writes `model_mismatch.json` and runs `python3 -m lofem.model --imbalance` on it. With that option the model reads a file that holds only the drive to the Gm gates (the LNA and balun gains and the LNA's input resistance) and the imbalance, and prints `iip2_dbm` and `lo_feedthrough_dbm` alone, so the file carries no placeholder stages.
+
+The bench writes two decks around its own copy of the core, with the balun and mixer extracted and without the IF buffer. Its mixer is the sample's extracted mixer with the IF end of each of the four switch groups brought out to a port of its own and metered at the top level. Both decks hold the same elements in the same order, so they draw the same mismatch, and the Gm currents of the two agree within 0.2%. The first deck runs the AC and DC analyses and a transient with a common-mode test current, the second the same transient with a differential one, and the two run in parallel.
+
+| entry | how the bench finds it |
+|---|---|
+| `gain_db`, `phase_deg` | −v(rfn)/v(rfp) in an AC run at 7128 MHz from `rf_in`, the balun loaded by the mixer and the LO held at zero as in `balun_ac` |
+| LNA and balun `av_db`, LNA `r_in_ohms` | the same AC run, defined as in the `model` bench |
+| `gm_a2_over_a1` | a cubic through a DC sweep of the Gm gate bias over ±20 mV, with the LO bias lines split by ±0.38 V so that one switch of each pair is on, as at the LO peak. The two devices' a₂/a₁ are averaged and referred to `rfp` and `rfn` through the gate coupling \|v(gp)/v(rfp)\| at 7128 MHz, about 0.89 |
+| `gm_bias_amps`, `gm_current_mismatch` | each pair's mean current in the LO-driven transient |
+| `quad_pair_mismatch` (ε_c) | the differential IF voltage at 264 MHz for a common-mode test current of 50 µA into `xp` and `xn`, divided by the mixer's differential output impedance at 264 MHz and by the test current |
+| `quad_duty_error` (ε_d) | the same from the differential test current, divided by twice the test current |
+| `quad_lo_mismatch` | each pair's switching function at the LO, read from the sidebands of the common-mode test current about the LO in that pair's switch currents, as the difference of the two over their mean |
+| `lo_load_ohms` | \|Z\| of the mixer output at 7392 MHz, AC with the LO at zero |
+
+The transient drives the LO as `conv_7128` does (7392 MHz, the 0 dBm source of `sources.spice`), runs three IF periods and reads the last one. The switch and Gm gates are AC-coupled and still drift for tens of ns after the LO starts, and an FFT of the window would leak the drift of the large LO lines into the test line. The window is therefore read with one least-squares fit that holds the test lines, every LO harmonic below Nyquist with the test sidebands about it and a linear drift of its amplitude, and a quadratic baseline. On the worst sample a settle of 14 IF periods (`--settle-periods 14`) moved the IIP2 by 0.13 dB.
+
+The quad leaks are taken at 264 MHz because the IM2 of two blockers 264 MHz apart lands there on the IF. At that frequency they are complex, the model takes their magnitudes, and the bench prints their phases as well. Because they come from the IF voltage, they also hold every path in the mixer from a common-mode current to a differential output, through the loads and the drawn wiring as well as through the switches. The output impedance that turns the voltage back into a current is taken with the LO at zero, and stands in for that of the switching quad. We first read each pair's share of the test current from the meters, but that share follows the IF voltage that the test current itself sets through the switches' output conductance, and in the nominal run it moved by a few 10⁻³ between a common-mode and a differential test. Note that the nominal run, with no mismatch at all, still has ε_c = 1.3·10⁻³, 79° from the test current. This comes from the asymmetry of the drawn mixer, and its in-phase part alone is 2.6·10⁻⁴.
+
+| figure | nominal | 16 samples |
+|---|---|---|
+| `iip2_dbm`, model (dBm) | 47.23 | 40.71 (sample 16) to 64.84 |
+| `lo_feedthrough_dbm`, model (dBm) | −55.63 | −52.32 to −35.11 (sample 9) |
+| `lo_line_transient_dbm` (dBm) | −50.18 | −51.62 to −38.53 (sample 9) |
+| ε_c | 1.31·10⁻³ | 1.3·10⁻⁴ to 2.90·10⁻³ |
+| ε_d | 3.3·10⁻⁴ | 3.9·10⁻⁵ to 1.30·10⁻³ |
+| `gain_db` (dB) | 0.33 | 0.01 to 0.71 |
+| `gm_current_mismatch` | −0.0005 | −0.070 to 0.059 |
+| `quad_lo_mismatch` | 0.0070 | 0.0042 to 0.0153 |
+
+The samples come from `signoff sim signoff/lofem.toml model_mismatch --corner tt -j 1`, which runs the row's 16 samples, and the nominal column from the same command with `--samples 0`. Both ran at commit bd1f4fb with this bench, its configuration entry and the `--imbalance` option of the model added in the working copy. The IIP2 and LO feedthrough are model figures on imbalance fitted from the extracted balun and mixer, with the LNA, CMFB and bias as schematics. The worst IIP2, 40.71 dBm, holds the stretch limit of 25 dBm by 15.7 dB. A sample takes about 28 s with its two decks in parallel, and the 16 samples took 7.6 min.
+
+`lo_line_transient_dbm` is not a model figure. It is the LO line of the differential IF voltage in the common-mode transient, as power in `lo_load_ohms`, and is printed to check the model against. The model adds the Gm current mismatch and the switching mismatch in magnitude, so it lies 3 to 9 dB above the transient where the Gm mismatch dominates. At nominal it lies 5.4 dB below, because the switches' capacitive LO feedthrough, which the model leaves out, then sets the line.
 
 ## The first cascade counted the LNA's expansion as compression
 
 The first cascade added every stage's third-order term in phase. The LNA's gain rises between −45 and −25 dBm while the balun and mixer compress, so that cascade counted the LNA as a fourth compressing stage. It gave an IP1dB of −26.86 dBm at tt and −28.02 dBm at ss_cold, below the −25 dBm limit, and an IIP3 4 to 7 dB below the one the chain's own gain curve gives. The parameter file now carries the sign of each stage's third-order term (`a3_sign`, from the same two-level fit), and the cascade subtracts an expanding stage's term. The model's IIP3 then lands within 1.5 dB of the chain's own at every corner.
+
+## The planted fault on the model's compression point
+
+`tests/faults/lna_follower_bias.patch` is a deliberate test bug that signoff's fault run applies to a copy of the project (`[[fault]] lna_follower_bias` in `signoff/lofem.toml`, expected to fail `spec:model_ip1db`). It draws the `vbsf` diode MR3 in `bias` 6.25 µm wide in place of 0.625 µm. The LNA's follower sink MS3 then carries 0.146 mA in place of 1.47 mA (operating point at tt), so the follower that drives ML2's gate slews at the −25 dBm level. With the patch, `signoff sim signoff/lofem.toml model --corner tt` gave an LNA IP1dB of −28.4 dBm, a chain compression of 2.44 dB and a model IP1dB of −29.2 dBm, against −22.0 dBm without it, while cg_error_db stayed at 0.21 dB. The run was made on a working copy of commit bd1f4fb with the patch applied.
+
+Two slips we tried first did not move the row, and are not planted:
+
+- The IF buffer's `vbbuf` diode MR5 drawn ten times wide changed the follower current by only 9% (393 to 358 µA at tt), and the model's IP1dB moved by 0.03 dB.
+- The CMFB reference resistor RCM made 1.5 times long lowered `vcm` and took 3 dB off the mixer's gain. The stages after the LNA then see less swing, so the model's IP1dB rose to −19.2 dBm. A fault that lowers gain ahead of the compressing stage can't be caught by this row.

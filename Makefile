@@ -11,7 +11,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CROSSINGS := ff_hot_lowv ss_hot_bcs ff_cold_wcs
 CROSSING_BENCHES := sparam lna_noise balun_ac conv_3432 conv_7128 conv_7920 compress cmfb_loop ifbuf_ac bias_op supply
 
-.PHONY: all netlists lvs-netlists layouts chain test pytest signoff crossings clean
+.PHONY: all netlists lvs-netlists layouts chain test pytest signoff crossings twotone clean
 
 all: chain
 
@@ -61,6 +61,24 @@ crossings: netlists lvs-netlists layouts
 	  signoff sim -j 4 crossings/lofem_crossings.toml $(CROSSING_BENCHES) --corner $$corner --out build/crossings/$$corner || test $$? -eq 1 || exit 1; \
 	done
 	python3 crossings/table.py doc/crossings.md build/signoff/lofem_crossings/report.json $(CROSSINGS:%=build/crossings/%)
+
+# the chain's two-tone IIP3 beside the model's at one corner, outside CI
+# Both sims run even when the first fails, so that doc/twotone.md records every failure.
+TWOTONE_CORNER := tt
+
+twotone: netlists lvs-netlists layouts
+	@rm -rf build/twotone; mkdir -p build/twotone
+	@start=$$(date +%s); \
+	signoff sim twotone/lofem_twotone.toml twotone --corner $(TWOTONE_CORNER) --out build/twotone/chain > build/twotone/chain.log 2>&1; chain=$$?; \
+	middle=$$(date +%s); cat build/twotone/chain.log; \
+	signoff sim signoff/lofem.toml model --corner $(TWOTONE_CORNER) --out build/twotone/model > build/twotone/model.log 2>&1; model=$$?; \
+	end=$$(date +%s); cat build/twotone/model.log; \
+	rm -f doc/twotone.md; \
+	python3 twotone/report.py doc/twotone.md --corner $(TWOTONE_CORNER) \
+	  --chain build/twotone/chain.log --chain-figures build/twotone/chain/spec/twotone/$(TWOTONE_CORNER)/post.log \
+	  --chain-status $$chain --chain-seconds $$((middle - start)) \
+	  --model build/twotone/model.log --model-figures build/twotone/model/spec/model/$(TWOTONE_CORNER)/command.log \
+	  --model-status $$model --model-seconds $$((end - middle))
 
 clean:
 	rm -rf build

@@ -24,3 +24,12 @@ cpadn n 0 50f
 cp p 0 0.5p
 cn n 0 0.5p
 .ends ifload
+
+* two RF tones, each at the given available power, behind one 50 ohm source
+.subckt twotonesource out f1=7128e6 f2=7138e6 dbm=-40
+.param vopen = {2*sqrt(2*50*1e-3*pwr(10, dbm/10))}
+vfirst open mid dc 0 sin(0 {vopen} {f1})
+vsecond mid 0 dc 0 sin(0 {vopen} {f2})
+rsource open out 50
+cpad out 0 50f
+.ends twotonesource

@@ -57,6 +57,8 @@ On their own, the drawn blocks give these figures (`signoff run signoff/balun.to
 
 The crossing corners (fast MOS hot at low supply, and slow or fast MOS against the opposite passives) are run outside CI by `make crossings`, which writes `doc/crossings.md`. There the LNA noise figure misses at both hot crossings, and every other row holds.
 
+The chain's two-tone IIP3 (7128 and 7138 MHz at three levels a tone) is also run outside CI, by `make twotone`, which writes `doc/twotone.md` beside the model's IIP3 at tt.
+
 The supply bench also gives each block's current at tt, against the budget of the plan (extracted run):
 
 | block | LNA | balun | mixer and CMFB | IF buffer | bias |
@@ -98,5 +100,6 @@ The project needs xschem, ngspice, Magic, Python 3 with NumPy, pytest and the kl
 make            # netlist the schematics, draw the balun and mixer, print the chain's gain at 7128 MHz, typical corner
 make test       # pytest, then signoff run on every configuration in signoff/
 make crossings  # each block's shortest testbench at the crossing corners, into doc/crossings.md
+make twotone    # the chain's two-tone IIP3 at tt beside the model's, into doc/twotone.md
 .ci/run         # what CI runs: installs pytest, NumPy and klayout, then make test
 ```

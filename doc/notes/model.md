@@ -23,6 +23,8 @@ The project holds no copy of these sources, and they are cited by their publishe
 
 The model simulates nothing. Every stage figure comes from the parameter file, so its noise figure is only as good as the mixer and buffer noise factors given there, which are estimates rather than transistor noise runs. Stages are memoryless and resistive, so the 0.5 pF load, the balun's phase slope across a tone pair and any AM-to-PM are left out. The quad's own IM2 (its switching-pair mechanism, set by the capacitance at the pairs' common source), self-mixing and the Gm devices' own a₂ mismatch are not modelled, so the model's IIP2 is optimistic wherever they matter.
 
+The model's IIP3 is also optimistic against a true two-tone test. `make twotone` (doc/twotone.md) gives −14.98 dBm for the chain at tt, 2.6 dB below the model's −12.36 dBm and 2.5 dB below the chain's own two-level single-tone fit. A gain-compression fit sees only the part of the third-order term that is in phase with the signal, and the LNA's expansion cancels much of that part, while IM3 counts all of it. We have not checked this by a run that splits the two parts. If the same gap holds at ss_cold, the chain there would sit near −17 dBm.
+
 The `model` bench writes the parameter file of each corner and the `model_mismatch` bench the imbalance of each mismatch sample, both from block simulations (below). The hand-chosen files under `tests/cases/` are test inputs, not figures of the design.
 
 ## The model bench

@@ -10,8 +10,12 @@ GDS := $(LAYOUTS:%=build/layout/%.gds)
 CONFIGS := $(wildcard signoff/*.toml)
 CROSSINGS := ff_hot_lowv ss_hot_bcs ff_cold_wcs
 CROSSING_BENCHES := sparam lna_noise balun_ac conv_3432 conv_7128 conv_7920 compress cmfb_loop ifbuf_ac bias_op supply
+DATASHEET_BENCHES := conv_sweep compress_sweep ports_op
+DATASHEET_JOBS ?= 3
+# the model bench runs two ngspice decks at once, so the signoff run takes fewer cores than the sweeps
+SIGNOFF_JOBS ?= 2
 
-.PHONY: all netlists lvs-netlists layouts chain test pytest signoff crossings twotone clean
+.PHONY: all netlists lvs-netlists layouts chain test pytest signoff crossings twotone datasheet clean
 
 all: chain
 
@@ -79,6 +83,19 @@ twotone: netlists lvs-netlists layouts
 	  --chain-status $$chain --chain-seconds $$((middle - start)) \
 	  --model build/twotone/model.log --model-figures build/twotone/model/spec/model/$(TWOTONE_CORNER)/command.log \
 	  --model-status $$model --model-seconds $$((end - middle))
+
+# datasheet tables and plots from one signoff run and the datasheet sweeps, outside CI
+# The sweeps' rows only record curves, so their exit 1 is let through, and the scripts
+# refuse a curve that lacks a point.
+datasheet: netlists lvs-netlists layouts
+	signoff run -j $(SIGNOFF_JOBS) signoff/lofem.toml
+	signoff sim -j $(DATASHEET_JOBS) datasheet/lofem_datasheet.toml $(DATASHEET_BENCHES) --out build/datasheet/sweeps || test $$? -eq 1
+	python3 datasheet/table.py doc/datasheet.md
+	python3 datasheet/plots.py doc/plots
+	for layout in $(LAYOUTS); do \
+	  python3 layout/render_png.py build/layout/$$layout.gds doc/plots/layout_$$layout.png 800 || exit 1; \
+	  test -s doc/plots/layout_$$layout.png || { echo "no picture of $$layout"; exit 1; }; \
+	done
 
 clean:
 	rm -rf build

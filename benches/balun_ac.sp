@@ -37,6 +37,9 @@ let mismatch = db(ratio)
 let skew = 180 / pi * ph(-ratio)
 let imbalance = abs(mismatch)
 let phase_off = abs(skew)
+set wr_singlescale
+set wr_vecnames
+wrdata balun_ac.txt mismatch skew
 let diff_gain = db((vp - vn) / v(xdut.xcore.d2))
 
 let gain_mismatch_db = vecmax(imbalance)

@@ -77,6 +77,9 @@ while state < 3
   let gain_db = db(loop)
   let phase = cph(loop) * 180 / pi
   let hz = real(frequency)
+  set wr_singlescale
+  set wr_vecnames
+  wrdata cmfb_loop_{$name}.txt gain_db phase
   let points = length(gain_db)
   let found = 0
   let margin = 1e3

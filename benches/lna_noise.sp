@@ -30,6 +30,9 @@ setplot noise1
 let source_density = 4*1.380649e-23*290*50
 let noise_factor = 1 + inoise_spectrum^2/source_density
 let nf_db = 10*log10(noise_factor)
+set wr_singlescale
+set wr_vecnames
+wrdata lna_nf.txt nf_db
 let nf_max_db = vecmax(nf_db)
 let nf_3100_db = nf_db[0]
 let nf_5500_db = nf_db[24]

@@ -49,6 +49,9 @@ set reverse_plot = $curplot
 * input match
 setplot $match_plot
 let s11_db = db(2*v(rf_in) - 1)
+set wr_singlescale
+set wr_vecnames
+wrdata sparam_s11.txt s11_db
 let s11_band = s11_db[52,150]
 let s11_max_db = vecmax(s11_band)
 let s11_3100_db = s11_db[52]

@@ -13,7 +13,7 @@ LOFEM is a receiver front-end IP for a UWB radio on IHP SG13G2. It takes a singl
 
 ## Status and results
 
-The whole chain converts at every corner, and the balun and the mixer core are drawn in Magic and extracted. `signoff run signoff/lofem.toml` simulates the chain with the extracted balun and mixer and the other blocks as schematics, and ends in SIGNOFF OPEN: the LNA noise figure at ss_hot and the balun gain mismatch are still missed. The behavioural model (`lofem/model.py`) takes its parameters from the `model` bench at each corner and agrees with the chain's conversion gain within 0.2 dB, with a model IP1dB of −24.1 dBm and a model IIP3 of −14.5 dBm at worst (ss_cold, `doc/notes/model.md`; the IIP3 row is a stretch row). Its IIP2 bench (`model_mismatch`), the model's planted fault and the datasheet are not built yet. `signoff/mixer.toml` ends in SIGNOFF PASS and `signoff/balun.toml` in SIGNOFF OPEN on its gain mismatch. Every unmet row and every part not built yet is listed in `signoff/pending` with its reason.
+The whole chain converts at every corner, and the balun and the mixer core are drawn in Magic and extracted. `signoff run signoff/lofem.toml` simulates the chain with the extracted balun and mixer and the other blocks as schematics, and ends in SIGNOFF OPEN: the LNA noise figure at ss_hot and the balun gain mismatch are still missed. The behavioural model (`lofem/model.py`) takes its parameters from the `model` bench at each corner and agrees with the chain's conversion gain within 0.2 dB, with a model IP1dB of −24.1 dBm and a model IIP3 of −14.5 dBm at worst (ss_cold, `doc/notes/model.md`; the IIP3 row is a stretch row). Its IIP2 bench (`model_mismatch`) and the model's planted fault are not built yet. The datasheet for integrators is `doc/datasheet.md`, with its plots in `doc/plots/`. `signoff/mixer.toml` ends in SIGNOFF PASS and `signoff/balun.toml` in SIGNOFF OPEN on its gain mismatch. Every unmet row and every part not built yet is listed in `signoff/pending` with its reason.
 
 The table gives each row at each corner twice. The schematic figures come from `signoff run signoff/lofem.toml` at commit c9632d0, before the drawn blocks entered the chain, and the extracted ones from the same command at the present commit. The bias and IF-buffer rows were run at c9632d0 with `signoff sim signoff/lofem.toml BENCH --corner CORNER`, before they became rows. The balun rows give the worst of 16 mismatch samples at each corner.
 
@@ -70,9 +70,9 @@ The bias figure includes the 50 µA reference.
 
 Two cells depart from the plan, and `doc/design_review.rst` keeps their review. The IF buffer is a PMOS source follower in its own n-well, because an NMOS follower at 0.4 mA a side could not reach the −1.5 dB budget into 0.5 pF. The balun's M4 has no cascode, because the cascode node lagged the CS path by about 10° at 3.1 GHz and 25° at 8 GHz.
 
-![mixer layout](doc/layout_mixer.png)
+![mixer layout](doc/plots/layout_mixer.png)
 
-![balun layout](doc/layout_balun.png)
+![balun layout](doc/plots/layout_balun.png)
 
 ## Top-level ports
 
@@ -94,12 +94,13 @@ The balun and the mixer are drawn by `layout/balun.tcl` and `layout/mixer.tcl`, 
 
 ## Building and testing
 
-The project needs xschem, ngspice, Magic, Python 3 with NumPy, pytest and the klayout module, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command that judges every row of the specification. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, so it is not a sign-off. One bench runs at one corner with `signoff sim signoff/lofem.toml BENCH --corner tt`.
+The project needs xschem, ngspice, Magic, Python 3 with NumPy, pytest and the klayout module, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command that judges every row of the specification. `make datasheet` also needs matplotlib, which CI does not install. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, so it is not a sign-off. One bench runs at one corner with `signoff sim signoff/lofem.toml BENCH --corner tt`.
 
 ```
 make            # netlist the schematics, draw the balun and mixer, print the chain's gain at 7128 MHz, typical corner
 make test       # pytest, then signoff run on every configuration in signoff/
 make crossings  # each block's shortest testbench at the crossing corners, into doc/crossings.md
-make twotone    # the chain's two-tone IIP3 at tt beside the model's, into doc/twotone.md
+make twotone    # the chain's two-tone IIP3 at tt beside the model's, into doc/twotone.md (about an hour)
+make datasheet  # signoff run, then the datasheet sweeps, into doc/datasheet.md and doc/plots/ (about 50 minutes)
 .ci/run         # what CI runs: installs pytest, NumPy and klayout, then make test
 ```

@@ -2,7 +2,7 @@
 
 The balun is drawn by `layout/balun.tcl`, which places the kit's generated devices in Magic and draws every wire by hand. `make layouts` writes `build/layout/balun.gds`, and `layout/finish_gds.py` then adds the EXTBlock layer that Magic leaves off the rppd resistors. The cell is 83 µm by 96 µm (7930 µm²), and almost all of it is capacitor.
 
-![balun layout](../layout_balun.png)
+![balun layout](../plots/layout_balun.png)
 
 ## Floorplan
 

@@ -1,8 +1,8 @@
 # Mixer layout
 
-The mixer is drawn by `layout/mixer.tcl`, which places the kit's generated devices in Magic and wires them by hand. `make layouts` writes `build/layout/mixer.gds` as one flat cell, and `layout/finish_gds.py` then adds the EXTBlock layer that Magic leaves off the rppd resistors. The cell measures 76 µm by 60 µm (4539 µm²), and `doc/layout_mixer.png` shows it (`python3 layout/render_png.py build/layout/mixer.gds doc/layout_mixer.png 1200`).
+The mixer is drawn by `layout/mixer.tcl`, which places the kit's generated devices in Magic and wires them by hand. `make layouts` writes `build/layout/mixer.gds` as one flat cell, and `layout/finish_gds.py` then adds the EXTBlock layer that Magic leaves off the rppd resistors. The cell measures 76 µm by 60 µm (4539 µm²), and `doc/plots/layout_mixer.png` shows it (`make datasheet` renders it with `python3 layout/render_png.py build/layout/mixer.gds doc/plots/layout_mixer.png 800`).
 
-![mixer layout](../layout_mixer.png)
+![mixer layout](../plots/layout_mixer.png)
 
 ## Floorplan
 

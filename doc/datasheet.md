@@ -195,7 +195,7 @@ The balun and the mixer are drawn by `layout/balun.tcl` and `layout/mixer.tcl`, 
 
 The LNA noise figure misses its limit at the hot corner, and the balun gain mismatch misses for some mismatch samples. Both are on the pending list, which gives their reasons. At the crossing corners outside sign-off the LNA noise figure also misses when hot, and the gain at 7920 MHz misses with slow MOS against fast passives (`doc/crossings.md`).
 
-The mixer noise is an estimate, as described above, and the model's IIP2 and LO feedthrough wait for the `model_mismatch` bench. The stages of the model are memoryless, so its IIP3 and compression point are first-order estimates (`doc/notes/model.md`).
+The mixer noise is an estimate, as described above. The model's IIP2 and LO feedthrough come from the `model_mismatch` bench, which fits each mismatch sample's balun imbalance, Gm square-law term and quad leak at tt, and they leave out the quad's own IM2 and the switches' capacitive LO feedthrough (`doc/notes/model.md`). The stages of the model are memoryless, so its IIP3 and compression point are first-order estimates. A two-tone run of the whole chain at 7128 and 7138 MHz gives an IIP3 of −14.98 dBm at tt, 2.6 dB below the model's, and that run is made by `make twotone` outside sign-off at tt only (`doc/twotone.md`).
 
 ## Regenerating
 

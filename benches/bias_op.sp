@@ -12,7 +12,7 @@ xdut vdd 0 ref rf_in lo_p lo_n if_p if_n lofem
 
 .control
 set num_threads=1
-save @n.xdut.xcore.xbias.xmnref.nsg13_lv_nmos[ids] @n.xdut.xcore.xbias.xmnp.nsg13_lv_nmos[ids] @n.xdut.xcore.xbias.xmncm.nsg13_lv_nmos[ids] @n.xdut.xcore.xbias.xmpref.nsg13_lv_pmos[ids] @n.xdut.xcore.xbias.xmp1.nsg13_lv_pmos[ids] @n.xdut.xcore.xbias.xmp2.nsg13_lv_pmos[ids] @n.xdut.xcore.xbias.xmp3.nsg13_lv_pmos[ids] @n.xdut.xcore.xbias.xmp4.nsg13_lv_pmos[ids] @n.xdut.xcore.xbias.xmp4b.nsg13_lv_pmos[ids] @n.xdut.xcore.xbias.xmnbuf.nsg13_lv_nmos[ids] @n.xdut.xcore.xbias.xmp6.nsg13_lv_pmos[ids] @n.xdut.xcore.xbias.xmp7.nsg13_lv_pmos[ids] @n.xdut.xcore.xbias.xmp8.nsg13_lv_pmos[ids] @n.xdut.xcore.xbias.xmp9.nsg13_lv_pmos[ids]
+save @n.xdut.xcore.xbias.xmnref.nsg13_lv_nmos[ids] @n.xdut.xcore.xbias.xmnp.nsg13_lv_nmos[ids] @n.xdut.xcore.xbias.xmncm.nsg13_lv_nmos[ids] @n.xdut.xcore.xbias.xmpref.nsg13_lv_pmos[ids] @n.xdut.xcore.xbias.xmp1.nsg13_lv_pmos[ids] @n.xdut.xcore.xbias.xmp2.nsg13_lv_pmos[ids] @n.xdut.xcore.xbias.xmp3.nsg13_lv_pmos[ids] @n.xdut.xcore.xbias.xmp4.nsg13_lv_pmos[ids] @n.xdut.xcore.xbias.xmp4b.nsg13_lv_pmos[ids] @n.xdut.xcore.xbias.xmnbuf.nsg13_lv_nmos[ids] @n.xdut.xcore.xbias.xmp6.nsg13_lv_pmos[ids] @n.xdut.xcore.xbias.xmp7.nsg13_lv_pmos[ids] @n.xdut.xcore.xbias.xmp8.nsg13_lv_pmos[ids] @n.xdut.xcore.xbias.xmp9.nsg13_lv_pmos[ids] @n.xdut.xcore.xbias.xmnvt.nsg13_lv_nmos[ids]
 + v(xdut.xcore.vb1) v(xdut.xcore.vb2) v(xdut.xcore.vbsf) v(xdut.xcore.vbcg) v(xdut.xcore.vbsink) v(xdut.xcore.vbgm) v(xdut.vblo) v(xdut.xcore.vcm) v(xdut.xcore.ibcmfb) v(xdut.xcore.vbbuf)
 
 * the slowest node is the PMOS mirror gate, about 10 pF, so 2 us covers settling
@@ -105,8 +105,15 @@ let worst_error = max(worst_error, abs(ibcmfb_ua/20 - 1)*100)
 let worst_drift = max(worst_drift, abs(ibcmfb_now/ibcmfb_early - 1)*100)
 print ibcmfb_ua
 
-* the bias cell's own supply current: reference, PMOS mirror and the vcm resistor
-let bias_supply_ua = (50u + vcm_leg_now + pmos_diode_now + vb1_now + vb2_now + vbsf_now + vbsink_now + vbbuf_now + vbcg_now + vbgm_now + vblo_now + ibcmfb_now)*1e6
+* the vbcg feed follows vdd on purpose, so it has no design current and is counted in the supply only
+meas tran vbcg_feed_now avg @n.xdut.xcore.xbias.xmnvt.nsg13_lv_nmos[ids] from=1.9u to=2u
+meas tran vbcg_feed_early avg @n.xdut.xcore.xbias.xmnvt.nsg13_lv_nmos[ids] from=1.5u to=1.6u
+let vbcg_feed_ua = vbcg_feed_now*1e6
+let worst_drift = max(worst_drift, abs(vbcg_feed_now/vbcg_feed_early - 1)*100)
+print vbcg_feed_ua
+
+* the bias cell's own supply current: reference, PMOS mirror, the vcm resistor and the vbcg feed
+let bias_supply_ua = (50u + vcm_leg_now + pmos_diode_now + vb1_now + vb2_now + vbsf_now + vbsink_now + vbbuf_now + vbcg_now + vbgm_now + vblo_now + ibcmfb_now + vbcg_feed_now)*1e6
 let worst_branch_error_pct = worst_error
 let settling_drift_pct = worst_drift
 print bias_supply_ua worst_branch_error_pct settling_drift_pct

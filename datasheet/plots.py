@@ -198,10 +198,7 @@ class Plotter:
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folder", type=Path, help="where the PNG files go")
-    parser.add_argument("--run", type=Path, default=Path("build/signoff/lofem"), help="folder of the signoff run")
-    parser.add_argument("--config", type=Path, default=Path("signoff/lofem.toml"))
-    parser.add_argument("--sweeps", type=Path, default=Path("build/datasheet/sweeps"), help="--out of the datasheet sims")
-    parser.add_argument("--sweep-config", type=Path, default=Path("datasheet/lofem_datasheet.toml"))
+    results.add_run_arguments(parser)
     arguments = parser.parse_args()
 
     try:

@@ -20,6 +20,14 @@ class Missing(Exception):
     """A run, a file or a figure that the datasheet needs is not there."""
 
 
+def add_run_arguments(parser):
+    """The signoff run and the datasheet sweeps that both scripts read."""
+    parser.add_argument("--run", type=Path, default=Path("build/signoff/lofem"), help="folder of the signoff run")
+    parser.add_argument("--config", type=Path, default=Path("signoff/lofem.toml"))
+    parser.add_argument("--sweeps", type=Path, default=Path("build/datasheet/sweeps"), help="--out of the datasheet sims")
+    parser.add_argument("--sweep-config", type=Path, default=Path("datasheet/lofem_datasheet.toml"))
+
+
 def fail(error):
     print(f"{Path(sys.argv[0]).name}: {error}", file=sys.stderr)
     sys.exit(1)

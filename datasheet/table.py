@@ -139,11 +139,12 @@ def characteristics(run, config_path):
         if found and items.get(name, {}).get("pending"):
             notes.append(f"`{name}` is on the pending list: {items[name]['pending']}")
         if row.get("samples") and found:
-            sampled.append((name, row["samples"]))
+            where = "each corner" if len({results.corner_of(item[0]) for item in found}) > 1 else "tt only"
+            sampled.append((name, row["samples"], where))
     lines += models
-    for count in sorted({count for _, count in sampled}):
-        names = " and ".join(f"`{name}`" for name, each in sampled if each == count)
-        notes.append(f"{names} take {count} mismatch samples at each corner, and the tt column gives the worst tt sample.")
+    for count, where in sorted({(count, where) for _, count, where in sampled}):
+        names = " and ".join(f"`{name}`" for name, each, place in sampled if (each, place) == (count, where))
+        notes.append(f"{names} take {count} mismatch samples at {where}, and the tt column gives the worst tt sample.")
 
     judged = {row["figure"] for row in config["spec"]}
     for bench, figure, label, unit, netlist in EXTRA:
@@ -265,10 +266,7 @@ def curves(run, sweeps, sweep_config, corners):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("datasheet", type=Path)
-    parser.add_argument("--run", type=Path, default=Path("build/signoff/lofem"), help="folder of the signoff run")
-    parser.add_argument("--config", type=Path, default=Path("signoff/lofem.toml"))
-    parser.add_argument("--sweeps", type=Path, default=Path("build/datasheet/sweeps"), help="--out of the datasheet sims")
-    parser.add_argument("--sweep-config", type=Path, default=Path("datasheet/lofem_datasheet.toml"))
+    results.add_run_arguments(parser)
     arguments = parser.parse_args()
 
     try:

@@ -38,7 +38,7 @@ Plan review
      - Independent small replicas for the two balun paths give a gain-ratio sigma of 0.5 to 0.95 dB.
      - blocks balun_gain_mismatch
      - M4 and the CG sink are biased from one diode at vbsink, a 1:25 copy of the sink at 40 µA, and M3, M4 and the sink have at least 5 µm² of gate each.
-     - ``balun_ac``: 0.86 dB worst of 64 samples (ss_cold), missed, see R17
+     - ``balun_ac``: 0.64 dB worst of 64 samples (ss_cold, extracted core, with the vbcg feed of R17), missed, see R17
    * - R6
      - With 12 dB to d2, the later LNA stages and the CG's own noise push the NF to 5.1 to 5.6 dB.
      - blocks lna_nf
@@ -151,7 +151,7 @@ D2. The balun has no cascode on M4, for the phase lag that R13's cascode gave.
    * - R17
      - Without the cascode the M4-to-sink current ratio is 1.013, 1.045 and 1.075 at 1.08, 1.20 and 1.32 V (tt), about 2 dB of gain ratio per volt. Over the four corners the nominal ratio spans 0.77 dB, which leaves ±0.21 dB of the limit for mismatch against ±0.35 dB measured.
      - blocks balun_gain_mismatch
-     - Open. Either the cascode comes back with its phase lag answered, or vbcg rises with vdd so the sink's VDS follows M4's (about 0.3 V per volt, 12 to 15 µA more bias current).
+     - Partly fixed. A feed from vdd into the vbcg level (MNVT and RVT in ``bias``, 35 µA at tt) makes vbcg rise 0.43 V per volt, and the nominal spread over the corners fell from 0.56 to 0.16 dB. The row still misses at ss_cold by 0.04 dB, and the bias is 26 µA over its 0.3 mA budget (``doc/notes/balun-bias-tracking.md``).
      - ``balun_ac``, 16 samples a corner; listed in ``signoff/pending``
    * - R18
      - The bottom plate of M4's coupling capacitor sits on M4's gate. Extraction adds about 8 fF there, which moves the gain ratio by +0.06 dB at every corner.

@@ -42,17 +42,20 @@ class BenchError(Exception):
     """A simulation or its measurement failed."""
 
 
-def flat_core(root):
-    """The lofem core's instances at the top level, with a meter on each stage input."""
+def core_instances(root):
+    """Each instance line of the lofem core, split into words, with the IP's own ties not yet applied."""
     text = open(os.path.join(root, "spice", "lofem.spice")).read()
     body = re.search(r"(?ms)^\.subckt lofem_core .*?\n(.*?)^\.ends lofem_core", text)
     if not body:
         raise BenchError("spice/lofem.spice holds no lofem_core")
+    return [line.split() for line in body[1].split("\n") if line.strip() and not line.startswith(("*", "+"))]
+
+
+def flat_core(root):
+    """The lofem core's instances at the top level, with a meter on each stage input."""
     lines = []
-    for line in body[1].split("\n"):
-        if not line.strip() or line.startswith(("*", "+")):
-            continue
-        words = [TIES.get(word, word) for word in line.split()]
+    for words in core_instances(root):
+        words = [TIES.get(word, word) for word in words]
         for instance, net, metered in METERS:
             if words[0] == instance:
                 words = [metered if word == net else word for word in words]

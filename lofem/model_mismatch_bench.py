@@ -19,7 +19,7 @@ import sys
 import numpy as np
 
 from lofem import model
-from lofem.model_bench import TIES, BenchError, echoed, finish, includes, start
+from lofem.model_bench import TIES, BenchError, core_instances, echoed, finish, includes, start
 from lofem.spectrum import RecordError, bin_of, window
 
 RF_HZ = 7128e6
@@ -105,15 +105,8 @@ def metered_mixer(netlist_path):
 
 def core(root):
     """The lofem core's instances at the top level, without the IF buffer, the mixer metered."""
-    text = open(os.path.join(root, "spice", "lofem.spice")).read()
-    body = re.search(r"(?ms)^\.subckt lofem_core .*?\n(.*?)^\.ends lofem_core", text)
-    if not body:
-        raise BenchError("spice/lofem.spice holds no lofem_core")
     lines = []
-    for line in body[1].split("\n"):
-        if not line.strip() or line.startswith(("*", "+")):
-            continue
-        words = line.split()
+    for words in core_instances(root):
         if words[0] == "xifbuf":
             continue
         if words[0] == "xmixer":

@@ -20,7 +20,7 @@ C {lab_pin.sym} 440 -30 0 0 {name=l3 lab=outp}
 C {lab_pin.sym} 400 0 0 0 {name=l4 lab=vbcg}
 C {lab_pin.sym} 440 30 0 0 {name=l5 lab=src}
 C {lab_pin.sym} 440 0 0 0 {name=l6 lab=vss}
-T {CG, wide so vbcg fits under 1.08 V at 0.27 V of sink VDS} 360 60 0 0 0.2 0.2 {}
+T {CG, wide so vbcg fits under 1.08 V at 0.25 to 0.36 V of sink VDS} 360 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 0 0 0 {name=M5 l=0.13u w=60u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 -30 0 0 {name=l7 lab=src}
 C {lab_pin.sym} 620 0 0 0 {name=l8 lab=vbsink}

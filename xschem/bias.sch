@@ -145,10 +145,10 @@ C {lab_pin.sym} 980 200 0 0 {name=l89 lab=vbcg}
 C {lab_pin.sym} 1020 230 0 0 {name=l90 lab=cg_mid}
 C {lab_pin.sym} 1020 200 0 0 {name=l91 lab=vss}
 T {M3 copy, 1:50 of 60u/0.13u at 1 mA} 1040 180 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1000 330 0 0 {name=RCG w=0.5e-6 l=23e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 330 0 0 {name=RCG w=0.5e-6 l=9.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 300 0 0 {name=l92 lab=cg_mid}
 C {lab_pin.sym} 1000 360 0 0 {name=l93 lab=vss}
-T {sink VDS, 0.28 V at 20 uA, vbcg 0.93 V at ss_cold} 1020 310 0 0 0 0.2 0.2 {}
+T {sink VDS, short so RVT sets most of cg_mid and the sink VDS follows vdd} 1020 310 0 0 0 0.2 0.2 {}
 T {Gm stack at the switch VDS} 1200 100 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=MRSW l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 170 0 0 {name=l96 lab=vbgm}
@@ -209,3 +209,14 @@ C {lab_pin.sym} 800 530 0 0 {name=l131 lab=vss}
 C {devices/capa.sym} 860 500 0 0 {name=CW12 m=1 value=5f footprint=1206 device="wire load" lvs_ignore=open}
 C {lab_pin.sym} 860 470 0 0 {name=l132 lab=ibcmfb}
 C {lab_pin.sym} 860 530 0 0 {name=l133 lab=vss}
+T {vbcg tracking from vdd} 1000 620 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 700 0 0 {name=MNVT l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 670 0 0 {name=l146 lab=vdd}
+C {lab_pin.sym} 980 700 0 0 {name=l147 lab=vdd}
+C {lab_pin.sym} 1020 730 0 0 {name=l148 lab=cg_feed}
+C {lab_pin.sym} 1020 700 0 0 {name=l149 lab=vss}
+T {narrow diode, its VGS rises at ss and cold and holds the sink VDS down there} 1040 680 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1000 830 0 0 {name=RVT w=0.5e-6 l=6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1000 800 0 0 {name=l150 lab=cg_feed}
+C {lab_pin.sym} 1000 860 0 0 {name=l151 lab=cg_mid}
+T {about 35 uA into cg_mid at tt, vbcg and the sink VDS rise 0.43 V per volt of vdd} 1020 810 0 0 0 0.2 0.2 {}

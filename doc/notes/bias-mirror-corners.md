@@ -13,4 +13,4 @@ The `vbcg` branch is now one M3 copy over a level rppd (0.23 V at 20 µA at tt) 
 | ss_hot | vbcg | 18.90 µA | 18.90 to 19.78 µA | 264 µA |
 | ff_cold | ibcmfb | 20.99 µA | 20.52 to 20.99 µA | 278 µA |
 
-The 50 µA reference is counted in the bias supply.
+The 50 µA reference is counted in the bias supply. This table predates the two later changes to the `vbcg` branch, a shorter level rppd and a feed from vdd into it (`doc/notes/balun-bias-tracking.md`), so `bias_op` now prints other levels and a larger bias supply.

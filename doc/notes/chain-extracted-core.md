@@ -23,6 +23,8 @@ With both changes the chain holds every row except the two listed before (`signo
 | balun gain mismatch, worst of 16 (dB) | 0.73 | 0.76 | 0.63 | 0.83 |
 | compression (dB) | 0.50 | 0.79 | 0.46 | 0.40 |
 
+The `vbcg` feed added later to the bias cell moved the gain mismatch to 0.58, 0.64, 0.52 and 0.55 dB, moved the phase error by less than 0.1° and the gain and compression by 0.01 dB or less (`doc/notes/balun-bias-tracking.md`).
+
 The gain at ss_hot and 7920 MHz keeps only 0.19 dB over the limit, against the 1.5 dB we aim for, and the compression at ss_cold keeps 0.21 dB against 0.3 dB. Both follow from the spread of gain over the corners (4.6 dB between tt and ss_hot at 7920 MHz), so more gain at ss_hot alone would need bias that tracks temperature and the rppd sheet, as `doc/crossings.md` proposes.
 
 The balun's own configuration loads it with the schematic mixer, whose wire loads are the 3 fF estimates. There the larger C2 over-corrects a little. The phase error is at most 1.4°, but the gain ratio tilts, and the worst sample reaches 1.04 dB at ff_cold (`signoff run signoff/balun.toml`).

@@ -10,6 +10,8 @@ The four sign-off corners in `signoff/lofem.limits.toml` move the MOS and the pa
 
 Slow and cold is ss_cold, which sign-off runs already. For the two passive crossings we kept the supply and temperature that are worst for the MOS corner. Slow MOS is worst at 1.08 V and 85 °C, where ss_hot has the lowest conversion gain and the highest noise figure. Fast MOS is worst at 1.32 V and −40 °C, where ff_cold has the most gain and the least headroom on the mixer loads. ff_hot_lowv keeps typical passives, so it shows the fast MOS at low supply and high temperature alone.
 
+The figures below were made by `make crossings` on the tree committed as c07e267. The only circuit change since then is the `vbcg` feed in the bias cell (commit aa29949, `doc/notes/balun-bias-tracking.md`), and the crossings have not been rerun with it, so their balun rows may be stale.
+
 ## Testbenches and rows
 
 Each block is judged by its shortest testbench, with the rows of `signoff/lofem.limits.toml` restated at the same figures and limits:

@@ -44,7 +44,7 @@ These come from `signoff sim -j 4 signoff/lofem.toml model` at commit b770e6b, a
 
 `lofem/model_mismatch_bench.py` is the `model_mismatch` bench of `signoff/lofem.toml`. Signoff runs it once for each mismatch sample of the stretch row model_iip2, which asks for 16 samples at tt, and each run fits the imbalance of its own sample. The bench writes `model_mismatch.json` and runs `python3 -m lofem.model --imbalance` on it. With that option the model reads a file that holds only the drive to the Gm gates (the LNA and balun gains and the LNA's input resistance) and the imbalance, and prints `iip2_dbm` and `lo_feedthrough_dbm` alone, so the file carries no placeholder stages.
 
-The bench writes two decks around its own copy of the core, with the balun and mixer extracted and without the IF buffer. Its mixer is the sample's extracted mixer with the IF end of each of the four switch groups brought out to a port of its own and metered at the top level. Both decks hold the same elements in the same order, so they draw the same mismatch, and the Gm currents of the two agree within 0.2%. The first deck runs the AC and DC analyses and a transient with a common-mode test current, the second the same transient with a differential one, and the two run in parallel.
+The bench writes two decks around its own copy of the core, with the balun and mixer extracted and without the IF buffer. The buffer's input (a 1 pF coupling cap into a 58 kΩ rppd and the follower's gate) is left off on purpose. The quad leaks are read as IF voltages and turned back into currents with the output impedance of the same unloaded mixer, so the load cancels to first order, and the buffer's own asymmetry is not part of the fit. Its mixer is the sample's extracted mixer with the IF end of each of the four switch groups brought out to a port of its own and metered at the top level. Both decks hold the same elements in the same order, so they draw the same mismatch, and the Gm currents of the two agree within 0.2%. The first deck runs the AC and DC analyses and a transient with a common-mode test current, the second the same transient with a differential one, and the two run in parallel.
 
 | entry | how the bench finds it |
 |---|---|

@@ -66,23 +66,13 @@ crossings: netlists lvs-netlists layouts
 	done
 	python3 crossings/table.py doc/crossings.md build/signoff/lofem_crossings/report.json $(CROSSINGS:%=build/crossings/%)
 
-# the chain's two-tone IIP3 beside the model's at one corner, outside CI
-# Both sims run even when the first fails, so that doc/twotone.md records every failure.
-TWOTONE_CORNER := tt
+# the chain's two-tone IIP3 beside the model's at tt and ss_cold, outside CI
+# The corners run side by side, and the report records a failed run rather than stopping.
+TWOTONE_CORNERS := tt ss_cold
 
 twotone: netlists lvs-netlists layouts
-	@rm -rf build/twotone; mkdir -p build/twotone
-	@start=$$(date +%s); \
-	signoff sim twotone/lofem_twotone.toml twotone --corner $(TWOTONE_CORNER) --out build/twotone/chain > build/twotone/chain.log 2>&1; chain=$$?; \
-	middle=$$(date +%s); cat build/twotone/chain.log; \
-	signoff sim signoff/lofem.toml model --corner $(TWOTONE_CORNER) --out build/twotone/model > build/twotone/model.log 2>&1; model=$$?; \
-	end=$$(date +%s); cat build/twotone/model.log; \
-	rm -f doc/twotone.md; \
-	python3 twotone/report.py doc/twotone.md --corner $(TWOTONE_CORNER) \
-	  --chain build/twotone/chain.log --chain-figures build/twotone/chain/spec/twotone/$(TWOTONE_CORNER)/post.log \
-	  --chain-status $$chain --chain-seconds $$((middle - start)) \
-	  --model build/twotone/model.log --model-figures build/twotone/model/spec/model/$(TWOTONE_CORNER)/command.log \
-	  --model-status $$model --model-seconds $$((end - middle))
+	@for corner in $(TWOTONE_CORNERS); do twotone/run.sh $$corner & done; wait
+	python3 twotone/report.py doc/twotone.md build/twotone $(TWOTONE_CORNERS)
 
 # datasheet tables and plots from one signoff run and the datasheet sweeps, outside CI
 # The sweeps' rows only record curves, so their exit 1 is let through, and the scripts

@@ -11,7 +11,7 @@ import tomllib
 from pathlib import Path
 
 # outputs of make datasheet, left out of the list of changed files
-OUTPUTS = ("doc/datasheet.md", "doc/plots/")
+OUTPUTS = ("doc/datasheet.md", "doc/plots/", "README.md")
 
 PRINTED = re.compile(r"(?m)^\s*(\w+)\s*=\s*(\S+)\s*$")
 

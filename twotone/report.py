@@ -6,8 +6,8 @@ import subprocess
 import sys
 from pathlib import Path
 
-CHAIN_COMMAND = "signoff sim twotone/lofem_twotone.toml twotone --corner {corner} --out build/twotone/chain"
-MODEL_COMMAND = "signoff sim signoff/lofem.toml model --corner {corner} --out build/twotone/model"
+CHAIN_COMMAND = "signoff sim twotone/lofem_twotone.toml twotone --corner {corner} --out build/twotone/{corner}/chain"
+MODEL_COMMAND = "signoff sim signoff/lofem.toml model --corner {corner} --out build/twotone/{corner}/model"
 
 
 class RunFailed(Exception):
@@ -137,20 +137,46 @@ def model_section(log, output, status, corner, seconds):
     return values, lines
 
 
-def document(arguments):
-    corner = arguments.corner
-    chain, chain_lines = chain_section(arguments.chain, arguments.chain_figures, arguments.chain_status, corner,
-                                       arguments.chain_seconds)
-    model, model_lines = model_section(arguments.model, arguments.model_figures, arguments.model_status, corner,
-                                       arguments.model_seconds)
+CSV_FIGURES = (
+    ("twotone", "iip3_dbm", "two-tone IIP3 of the worse product"),
+    ("model", "chain_iip3_dbm", "single-tone IIP3 from the two-level cubic fit"),
+    ("model", "iip3_dbm", "cascaded IIP3 of the model"),
+)
 
-    chain_source, fit_source = netlist_label(arguments.chain), netlist_label(arguments.model)
+
+def read_number(path):
+    try:
+        return int(path.read_text().strip())
+    except (OSError, ValueError):
+        raise RunFailed(f"{path} holds no whole number")
+
+
+def corner_runs(folder, corner):
+    """Each run's log, figures, exit status and time at one corner, as twotone/run.sh leaves them."""
+    try:
+        chain_status, model_status = read_number(folder / "chain.status"), read_number(folder / "model.status")
+        chain_seconds, model_seconds = read_number(folder / "chain.seconds"), read_number(folder / "model.seconds")
+    except RunFailed as error:
+        return None, None, [f"## Corner {corner}", "", f"The runs at {corner} left no record: {error}", ""], "no record"
+    chain, chain_lines = chain_section(folder / "chain.log", folder / "chain" / "spec" / "twotone" / corner / "post.log",
+                                       chain_status, corner, chain_seconds)
+    model, model_lines = model_section(folder / "model.log", folder / "model" / "spec" / "model" / corner / "command.log",
+                                       model_status, corner, model_seconds)
+
+    chain_source, fit_source = netlist_label(folder / "chain.log"), netlist_label(folder / "model.log")
     model_source = fit_source.replace("chain, ", "model from the chain, ")
 
     def cell(values, name):
         return f"{values[name]:.2f}" if values else "failed"
 
-    table = [
+    verdict = ("Both runs failed." if chain is None and model is None else
+               "The two-tone run failed." if chain is None else
+               "The model run failed." if model is None else
+               f"The two-tone IIP3 is {offset(chain['iip3_dbm'] - model['iip3_dbm'])} the model's and "
+               f"{offset(chain['iip3_dbm'] - model['chain_iip3_dbm'])} the single-tone fit.")
+    lines = [
+        f"## Corner {corner}",
+        "",
         "| Figure | Source | Value (dBm) |",
         "|---|---|---|",
         f"| two-tone IIP3, worse product (`twotone.iip3_dbm`) | {chain_source} | {cell(chain, 'iip3_dbm')} |",
@@ -158,17 +184,37 @@ def document(arguments):
         f"| two-tone IIP3 from the 274 MHz product | {chain_source} | {cell(chain, 'iip3_upper_dbm')} |",
         f"| single-tone IIP3 from the two-level cubic fit (`model.chain_iip3_dbm`) | {fit_source} | {cell(model, 'chain_iip3_dbm')} |",
         f"| cascaded IIP3 (`model.iip3_dbm`) | {model_source} | {cell(model, 'iip3_dbm')} |",
+        "",
+        verdict,
+        "",
+        "### Two-tone levels",
+        "",
+        *chain_lines,
+        "",
+        "### Model",
+        "",
+        *model_lines,
+        "",
     ]
-    failed = chain is None or model is None
-    verdict = ("Both runs failed." if chain is None and model is None else
-               "The two-tone run failed." if chain is None else
-               "The model run failed." if model is None else
-               f"The two-tone IIP3 is {offset(chain['iip3_dbm'] - model['iip3_dbm'])} the model's and "
-               f"{offset(chain['iip3_dbm'] - model['chain_iip3_dbm'])} the single-tone fit.")
+    return chain, model, lines, chain_source
+
+
+def document(folder, corners):
+    state = commit()
+    sections, rows, failed = [], [], False
+    for corner in corners:
+        chain, model, lines, source = corner_runs(folder / corner, corner)
+        sections += lines
+        failed = failed or chain is None or model is None
+        for bench, name, about in CSV_FIGURES:
+            values = chain if bench == "twotone" else model
+            if values is not None:
+                rows.append(f"{corner},{bench}.{name},{values[name]:.2f},{about}")
     text = "\n".join([
         "# Two-tone IIP3 of the chain",
         "",
-        "This file is generated by `twotone/report.py` from `make twotone`, and every run rewrites it.",
+        "This file is generated by `twotone/report.py` from `make twotone`, and every run rewrites it, "
+        "together with `doc/twotone.csv`, which `datasheet/table.py` reads.",
         "",
         "The whole chain is driven by two RF tones of equal available power from one 50 Ω source, at 7128 and "
         "7138 MHz, with the LO at 7392 MHz as in `conv_7128`. The IF tones fall at 264 and 254 MHz and the IM3 "
@@ -176,51 +222,36 @@ def document(arguments):
         "the conversion benches (1280 points an IF period), so every tone and product lands exactly on a 2 MHz "
         "bin. The IIP3 is referred to the available power of one tone and comes from the 1:1 and 3:1 lines "
         "through the measured levels. `lofem/twotone.py` refuses a record whose IM3 slope is more than 0.3 "
-        "from 3, or whose products stand less than 20 dB above the floor.",
+        "from 3, or whose products stand less than 20 dB above the floor. We run it at tt and at ss_cold, "
+        "where the model's IIP3 is lowest.",
         "",
-        "## Results",
+        f"Every figure below comes from {state}.",
         "",
-        f"Corner {corner}, {commit()}.",
-        "",
-        *table,
-        "",
-        verdict,
-        "",
-        "## Two-tone levels",
-        "",
-        *chain_lines,
-        "",
-        "## Model",
-        "",
-        *model_lines,
-        "",
+        *sections,
         "## Commands",
         "",
+        "Each corner runs `twotone/run.sh CORNER`, and the corners run side by side:",
+        "",
         "```",
-        CHAIN_COMMAND.format(corner=corner),
-        MODEL_COMMAND.format(corner=corner),
+        *[command.format(corner=corner) for corner in corners for command in (CHAIN_COMMAND, MODEL_COMMAND)],
         "```",
         "",
     ])
-    return text, failed
+    table = "\n".join([f"# generated by twotone/report.py from make twotone at {state}",
+                        "corner,figure,value_dbm,about", *rows]) + "\n"
+    return text, table, failed
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("document", type=Path)
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--chain", type=Path, required=True, help="output of the two-tone signoff sim")
-    parser.add_argument("--chain-figures", type=Path, required=True, help="the post's output in the run folder")
-    parser.add_argument("--chain-status", type=int, required=True)
-    parser.add_argument("--chain-seconds", type=float, required=True)
-    parser.add_argument("--model", type=Path, required=True, help="output of the model signoff sim")
-    parser.add_argument("--model-figures", type=Path, required=True, help="the command's output in the run folder")
-    parser.add_argument("--model-status", type=int, required=True)
-    parser.add_argument("--model-seconds", type=float, required=True)
+    parser.add_argument("document", type=Path, help="the Markdown report; the CSV summary goes beside it")
+    parser.add_argument("folder", type=Path, help="build/twotone, with one folder a corner")
+    parser.add_argument("corners", nargs="+")
     arguments = parser.parse_args()
 
-    text, failed = document(arguments)
+    text, table, failed = document(arguments.folder, arguments.corners)
     arguments.document.write_text(text)
+    arguments.document.with_suffix(".csv").write_text(table)
     if failed:
         print(f"twotone: a run failed, see {arguments.document}", file=sys.stderr)
         return 1

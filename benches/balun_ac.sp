@@ -44,9 +44,11 @@ let diff_gain = db((vp - vn) / v(xdut.xcore.d2))
 
 let gain_mismatch_db = vecmax(imbalance)
 let phase_error_deg = vecmax(phase_off)
-let mismatch_3g1_db = mismatch[0]
-let mismatch_5g5_db = mismatch[24]
-let mismatch_8g0_db = mismatch[49]
+let ratio_3g1_db = mismatch[0]
+let ratio_5g5_db = mismatch[24]
+let ratio_8g0_db = mismatch[49]
+* span of the signed ratio over the band, which every sample carries on top of its own offset
+let tilt_db = vecmax(mismatch) - vecmin(mismatch)
 let phase_3g1_deg = skew[0]
 let phase_5g5_deg = skew[24]
 let phase_8g0_deg = skew[49]
@@ -54,8 +56,13 @@ let balun_gain_3g1_db = diff_gain[0]
 let balun_gain_5g5_db = diff_gain[24]
 let balun_gain_8g0_db = diff_gain[49]
 print gain_mismatch_db phase_error_deg
-print mismatch_3g1_db mismatch_5g5_db mismatch_8g0_db
+print ratio_3g1_db ratio_5g5_db ratio_8g0_db tilt_db
 print phase_3g1_deg phase_5g5_deg phase_8g0_deg
 print balun_gain_3g1_db balun_gain_5g5_db balun_gain_8g0_db
+
+* gain at the top channel of the conversion rows, which has the least margin
+ac lin 1 7.92e9 7.92e9
+let balun_gain_7g92_db = db((v(xdut.xcore.rfp) - v(xdut.xcore.rfn)) / v(xdut.xcore.d2))
+print balun_gain_7g92_db
 .endc
 .end

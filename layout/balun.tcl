@@ -144,35 +144,39 @@ place cap_cmim c1 26.6 58.8 w 36 l 36 {*}$cap
 place cap_cmim c8 60.8 63.8 w 26 l 26 {*}$cap
 place cap_cmim c3 26.6 18.6 w 36 l 36 {*}$cap
 place cap_cmim c4 57.8 26.6 w 20 l 20 {*}$cap
-place cap_cmim c2 31.475 91.475 w 4.9 l 4.9 {*}$cap
 rect metal5 45.2 16.0 47.2 37.2
 
-# Load resistors above their transistors, R3 in the right channel
+# Load resistors above their transistors, R4 between M3 and R1, R3 in the right channel
 set res {bar 0 guard 0}
-place rppd r1 [expr {$X0 + 5.54}] [expr {$Y0 + 10.5}] w 6.645 l 1.6 {*}$res
-place rppd r2 [expr {$X0 + 17.34}] [expr {$Y0 + 10.5}] w 5.18 l 1.6 {*}$res
+place rppd r1 [expr {$X0 + 5.54}] [expr {$Y0 + 12.0}] w 6.59 l 1.6 {*}$res
+place rppd r2 [expr {$X0 + 17.34}] [expr {$Y0 + 12.0}] w 5.18 l 1.6 {*}$res
+place rppd r4 [expr {$X0 + 5.54}] [expr {$Y0 + 8.6}] w 7 l 1 {*}$res
 place rppd r3 79.5 67.24 w 0.5 l 30 {*}$res
 
-# outp and outn straps up to the load resistors
+# Straps up to the loads: cg_drain to R4, R4 to R1 (outp), outn to R2
+set strap {
+    {5.54 2.97 89.045 88.675}
+    {5.54 90.155 92.145 91.775}
+    {17.34 2.97 92.145 91.775}
+}
+foreach item $strap {
+    lassign $item dx lo hi via
+    set x [expr {$X0 + $dx}]
+    if {$lo < 10} {
+        set lo [expr {$Y0 + $lo}]
+    } else {
+        rect via2 [expr {$x - 0.5}] $lo [expr {$x + 0.5}] [expr {$lo + 0.37}]
+    }
+    rect metal3 [expr {$x - 0.5}] $lo [expr {$x + 0.5}] $hi
+    rect via2 [expr {$x - 0.5}] $via [expr {$x + 0.5}] $hi
+}
 foreach x [list [expr {$X0 + 5.54}] [expr {$X0 + 17.34}]] {
-    rect metal3 [expr {$x - 0.5}] [expr {$Y0 + 2.97}] [expr {$x + 0.5}] 90.645
-    rect via2 [expr {$x - 0.5}] 90.275 [expr {$x + 0.5}] 90.645
-    rect via2 [expr {$x - 0.5}] 92.355 [expr {$x + 0.5}] 92.725
-    rect metal3 [expr {$x - 0.5}] 92.355 [expr {$x + 0.5}] 94.5
+    rect via2 [expr {$x - 0.5}] 93.855 [expr {$x + 0.5}] 94.225
+    rect metal3 [expr {$x - 0.5}] 93.855 [expr {$x + 0.5}] 94.5
 }
 
 # vdd rail
 rect metal3 30.0 94.5 60.0 96.0
-
-# C2 top plate to outp, bottom plate to vss
-rect metal6 32.5 90.475 37.0 92.475
-rect metal5 34.9 90.475 37.0 92.475
-stack 3 6 35.2 90.875 36.6 92.075
-rect metal3 34.9 88.5 37.0 92.475
-rect metal3 34.9 88.5 [expr {$X0 + 6.04}] 89.5
-rect metal5 27.0 90.475 29.3 92.475
-stack 3 5 27.2 90.675 28.8 92.275
-rect metal3 27.2 [expr {$Y0 + 2.25}] 28.8 92.275
 
 # Left channel: vbcg down to C3, vss down to the bottom plates of C3 and C4
 rect metal2 1.0 17.4 2.0 [expr {$Y0 + 5.7}]
@@ -201,7 +205,7 @@ stack 2 6 81.0 26.0 82.6 27.2
 pin vdd 1 metal3 35.0 94.5 37.0 96.0
 pin vss 2 metal3 3.5 60.0 5.5 62.0
 pin in 3 metal6 0.4 58.0 2.4 60.0
-pin outp 4 metal3 [expr {$X0 + 5.04}] 87.0 [expr {$X0 + 6.04}] 88.0
+pin outp 4 metal3 [expr {$X0 + 5.04}] 90.6 [expr {$X0 + 6.04}] 91.6
 pin outn 5 metal3 [expr {$X0 + 16.84}] 87.0 [expr {$X0 + 17.84}] 88.0
 pin vbcg 6 metal2 1.0 50.0 2.0 52.0
 pin vbsink 7 metal2 81.0 40.0 82.0 42.0

@@ -16,7 +16,7 @@ C {lab_pin.sym} 200 -30 2 1 {name=l1 lab=in}
 C {lab_pin.sym} 200 30 2 1 {name=l2 lab=src}
 T {2 pF, one corner for both paths} 140 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 0 0 0 {name=M3 l=0.13u w=60u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 440 -30 0 0 {name=l3 lab=outp}
+C {lab_pin.sym} 440 -30 0 0 {name=l3 lab=cg_drain}
 C {lab_pin.sym} 400 0 0 0 {name=l4 lab=vbcg}
 C {lab_pin.sym} 440 30 0 0 {name=l5 lab=src}
 C {lab_pin.sym} 440 0 0 0 {name=l6 lab=vss}
@@ -41,18 +41,18 @@ C {sg13g2_pr/rppd.sym} 420 300 0 0 {name=R3 w=0.5e-6 l=30e-6 model=rppd body=vss
 C {lab_pin.sym} 420 270 2 1 {name=l21 lab=vbsink}
 C {lab_pin.sym} 420 330 2 1 {name=l22 lab=g4}
 T {M4 gate bias, about 20k} 360 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 640 300 0 0 {name=R1 w=6.645e-6 l=1.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 640 300 0 0 {name=R1 w=6.59e-6 l=1.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 640 270 2 1 {name=l23 lab=vdd}
 C {lab_pin.sym} 640 330 2 1 {name=l24 lab=outp}
-T {CG load, R2 length so both track} 580 360 0 0 0.2 0.2 {}
+T {CG load, R2 length so both track, width centres the ratio between tt and ss_cold} 580 360 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 860 300 0 0 {name=R2 w=5.18e-6 l=1.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 860 270 2 1 {name=l25 lab=vdd}
 C {lab_pin.sym} 860 330 2 1 {name=l26 lab=outn}
 T {CS load} 800 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1080 300 0 0 {name=C2 model=cap_cmim w=4.9u l=4.9u m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1080 300 0 0 {name=R4 w=7e-6 l=1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1080 270 2 1 {name=l27 lab=outp}
-C {lab_pin.sym} 1080 330 2 1 {name=l28 lab=vss}
-T {pole match to the CS Cgd and to the drawn mixer gates on the larger CS load} 1020 360 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1080 330 2 1 {name=l28 lab=cg_drain}
+T {about 50 ohm, a small pole on M3's drain capacitance that delays the CG path as M4's Cgd delays the CS path, with little tilt} 1020 360 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 200 600 0 0 {name=C3 model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
 C {lab_pin.sym} 200 570 2 1 {name=l29 lab=vbcg}
 C {lab_pin.sym} 200 630 2 1 {name=l30 lab=vss}

@@ -148,7 +148,7 @@ rect metal5 45.2 16.0 47.2 37.2
 
 # Load resistors above their transistors, R4 between M3 and R1, R3 in the right channel
 set res {bar 0 guard 0}
-place rppd r1 [expr {$X0 + 5.54}] [expr {$Y0 + 12.0}] w 6.59 l 1.6 {*}$res
+place rppd r1 [expr {$X0 + 5.54}] [expr {$Y0 + 12.0}] w 6.645 l 1.6 {*}$res
 place rppd r2 [expr {$X0 + 17.34}] [expr {$Y0 + 12.0}] w 5.18 l 1.6 {*}$res
 place rppd r4 [expr {$X0 + 5.54}] [expr {$Y0 + 8.6}] w 7 l 1 {*}$res
 place rppd r3 79.5 67.24 w 0.5 l 30 {*}$res

@@ -41,10 +41,10 @@ C {sg13g2_pr/rppd.sym} 420 300 0 0 {name=R3 w=0.5e-6 l=30e-6 model=rppd body=vss
 C {lab_pin.sym} 420 270 2 1 {name=l21 lab=vbsink}
 C {lab_pin.sym} 420 330 2 1 {name=l22 lab=g4}
 T {M4 gate bias, about 20k} 360 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 640 300 0 0 {name=R1 w=6.59e-6 l=1.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 640 300 0 0 {name=R1 w=6.645e-6 l=1.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 640 270 2 1 {name=l23 lab=vdd}
 C {lab_pin.sym} 640 330 2 1 {name=l24 lab=outp}
-T {CG load, R2 length so both track, width centres the ratio between tt and ss_cold} 580 360 0 0 0.2 0.2 {}
+T {CG load, R2 length so both track} 580 360 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 860 300 0 0 {name=R2 w=5.18e-6 l=1.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 860 270 2 1 {name=l25 lab=vdd}
 C {lab_pin.sym} 860 330 2 1 {name=l26 lab=outn}

@@ -6,14 +6,14 @@ The balun is drawn by `layout/balun.tcl`, which places the kit's generated devic
 
 ## Floorplan
 
-The transistors sit in one row near the top of the cell, with the load resistors R1 and R2 directly above M3 and the M4/M5 group, and the `vdd` rail above them. The four large capacitors fill the area below the row in two bands. C1 and C8 are in the upper band, and their bottom plates (both on `src`) are joined by a Metal5 strip in the gap between them, which a Metal4 strap from the row reaches. C3 and C4 are in the lower band with their bottom plates joined to `vss` the same way. C2 sits left of R1, close to `outp`. R3 runs vertically in the right channel between the top plate of C8 (`g4`) and the `vbsink` line, and `vbcg` and `vss` come down the left channel to C3.
+The transistors sit in one row near the top of the cell, with the load resistors R1 and R2 directly above M3 and the M4/M5 group, and the `vdd` rail above them. R4 sits between M3 and R1 in the same column, so the M3 drain bar reaches R4 and R4 reaches R1 through two short Metal3 straps. The four large capacitors fill the area below the row in two bands. C1 and C8 are in the upper band, and their bottom plates (both on `src`) are joined by a Metal5 strip in the gap between them, which a Metal4 strap from the row reaches. C3 and C4 are in the lower band with their bottom plates joined to `vss` the same way. R3 runs vertically in the right channel between the top plate of C8 (`g4`) and the `vbsink` line, and `vbcg` and `vss` come down the left channel to C3.
 
 | Port | Layer | Where |
 |---|---|---|
 | `vdd` | Metal3 | rail above R1 and R2 |
 | `vss` | Metal3 | left channel |
 | `in` | TopMetal1 | tab on the top plate of C1, left edge |
-| `outp` | Metal3 | strap from M3 to R1 |
+| `outp` | Metal3 | strap from R4 to R1 |
 | `outn` | Metal3 | strap from M4 to R2 |
 | `vbcg` | Metal2 | left channel |
 | `vbsink` | Metal2 | right channel |
@@ -49,4 +49,4 @@ The table gives the worst of 16 mismatch samples at each corner from `signoff ru
 
 The phase row is met at every corner with about 1.2° to spare. The gain row misses the 0.6 dB limit by the same amount as the schematic, because the CG/CS current ratio follows `vdd` while M4 has no cascode, and it stays listed in `signoff/pending`. About 2° of phase is still lost to the layout. Of that, about 1.4° comes from the 5.4 fF between `outn` and `vss`, spread over the finger strips, the `outn` bar and its strap, so it has no single cause left to remove.
 
-C2 has since grown to 4.9 µm for the drawn mixer's load (see the note on the chain with the drawn core). Loaded by the schematic mixer, as this configuration does, the balun now gives at most 1.4° of phase error and 1.04 dB of gain mismatch at ff_cold (`signoff run signoff/balun.toml`, commit e8865dc).
+C2 later grew to 4.9 µm for the drawn mixer's load (see the note on the chain with the drawn core), and has since been replaced by R4 in series with M3's drain, which matches the phase with less band tilt (see the note on the balun's band tilt). The wiring figures above predate that change. The configuration now loads the balun with the drawn mixer, as the chain does.

@@ -54,6 +54,8 @@ The σ of today's 2.4u copy at 40 µA is 4.9 mV. The first variant passes every 
 
 The rest of the spread comes from M3, M4, M5 and the loads. Removing the `vbsink` and `vbcg` terms by regression over the samples leaves 0.13 to 0.15 dB of σ at each corner, which the bias cell can't reach.
 
+The band tilt was taken out later in the balun itself, by a resistor in series with M3's drain in place of the `outp` cap, and the row now holds at every corner (see the note on the balun's band tilt).
+
 ## Provenance
 
 The working copy is based on commit ad05991 and changes `xschem/bias.sch` (MNVT, RVT and RCG) and `benches/bias_op.sp` (the feed in the bias supply), and updates the two `balun_gain_mismatch` rows of `signoff/pending`. The figures are from:

@@ -5,7 +5,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LVS_NETLISTS := $(CELLS:%=build/lvs/%.spice)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
+LAYOUTS := $(filter-out common,$(basename $(notdir $(wildcard layout/*.tcl))))
 GDS := $(LAYOUTS:%=build/layout/%.gds)
 CONFIGS := $(wildcard signoff/*.toml)
 CROSSINGS := ff_hot_lowv ss_hot_bcs ff_cold_wcs
@@ -38,7 +38,7 @@ build/lvs/%.spice: xschem/%.sch
 # build/layout/BLOCK.gds; layout/finish_gds.py, where present, adds the layers Magic leaves out
 layouts: $(GDS)
 
-build/layout/%.gds: layout/%.tcl $(wildcard layout/*.py)
+build/layout/%.gds: layout/%.tcl layout/common.tcl $(wildcard layout/*.py)
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 < /dev/null || { tail -20 build/layout/$*.log; exit 1; }
 	@test -s $@ || { echo "layout $< wrote no $@"; tail -20 build/layout/$*.log; exit 1; }

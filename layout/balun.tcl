@@ -1,32 +1,6 @@
 # Balun layout: kit devices from the generators, wiring drawn by hand (units um)
 
-proc rect {layer x1 y1 x2 y2} {
-    box values [format %.3f $x1] [format %.3f $y1] [format %.3f $x2] [format %.3f $y2]
-    paint $layer
-}
-
-# Place a generated device with its origin at (x, y)
-proc place {type name x y args} {
-    box values 0 0 0 0
-    magic::gencell sg13g2::$type $name {*}$args
-    select cell $name
-    set def [instance list celldef]
-    delete
-    getcell $def child 0 0 parent [format %.3f $x] [format %.3f $y]
-}
-
-# Stack of vias from metal lo up to metal hi over one rectangle
-proc stack {lo hi x1 y1 x2 y2} {
-    for {set level $lo} {$level < $hi} {incr level} {
-        rect via$level $x1 $y1 $x2 $y2
-    }
-}
-
-proc pin {name index layer x1 y1 x2 y2} {
-    box values [format %.3f $x1] [format %.3f $y1] [format %.3f $x2] [format %.3f $y2]
-    label $name c $layer
-    port make $index
-}
+source layout/common.tcl
 
 load balun
 

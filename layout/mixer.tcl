@@ -239,10 +239,10 @@ set stripes [pattern 22 xn xp vss]
 nmos_row gm_b [lindex $rows_y 1] 1.0 $stripes [gate_nets $stripes 22 {xp gp xn gn}] {xp vss xn} {gp gn}
 
 # switching quad right above: M3/M4 on xp, M6/M5 on xn, drains aligned by column and LO phases crossed
-set stripes [pattern 16 ifp ifn xp]
-nmos_row quad_p [lindex $rows_y 2] 4.0 $stripes [gate_nets $stripes 16 {ifp glp ifn gln}] {ifp xp ifn} {glp gln} 1.1
-set stripes [pattern 16 ifp ifn xn]
-nmos_row quad_n [lindex $rows_y 3] 4.0 $stripes [gate_nets $stripes 16 {ifp gln ifn glp}] {ifp xn ifn} {glp gln} 1.1
+set stripes [pattern 8 ifp ifn xp]
+nmos_row quad_p [lindex $rows_y 2] 4.0 $stripes [gate_nets $stripes 8 {ifp glp ifn gln}] {ifp xp ifn} {glp gln} 1.1
+set stripes [pattern 8 ifp ifn xn]
+nmos_row quad_n [lindex $rows_y 3] 4.0 $stripes [gate_nets $stripes 8 {ifp gln ifn glp}] {ifp xn ifn} {glp gln} 1.1
 
 # PMOS loads M7/M8 in a shared n-well
 pmos_row load_a [lindex $rows_y 4] 5.0 [pattern 32 ifp ifn vdd]

@@ -45,25 +45,25 @@ C {lab_pin.sym} 1280 0 0 0 {name=l14 lab=gn}
 C {lab_pin.sym} 1320 30 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 1320 0 0 0 {name=l16 lab=vss}
 T {Gm 0.45 mA, 22 x the vbgm copy} 1240 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 300 0 0 {name=M3 l=0.13u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 300 0 0 {name=M3 l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 270 0 0 {name=l17 lab=ifp}
 C {lab_pin.sym} 180 300 0 0 {name=l18 lab=glp}
 C {lab_pin.sym} 220 330 0 0 {name=l19 lab=xp}
 C {lab_pin.sym} 220 300 0 0 {name=l20 lab=vss}
-T {switch, 4u fingers like the vblo copy} 140 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 300 0 0 {name=M4 l=0.13u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {switch, 4u fingers like the vblo copy, only four to keep xp and xn light} 140 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 300 0 0 {name=M4 l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 270 0 0 {name=l21 lab=ifn}
 C {lab_pin.sym} 400 300 0 0 {name=l22 lab=gln}
 C {lab_pin.sym} 440 330 0 0 {name=l23 lab=xp}
 C {lab_pin.sym} 440 300 0 0 {name=l24 lab=vss}
 T {switch} 360 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 300 0 0 {name=M5 l=0.13u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 300 0 0 {name=M5 l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 270 0 0 {name=l25 lab=ifn}
 C {lab_pin.sym} 620 300 0 0 {name=l26 lab=glp}
 C {lab_pin.sym} 660 330 0 0 {name=l27 lab=xn}
 C {lab_pin.sym} 660 300 0 0 {name=l28 lab=vss}
 T {switch} 580 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 860 300 0 0 {name=M6 l=0.13u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 860 300 0 0 {name=M6 l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 880 270 0 0 {name=l29 lab=ifp}
 C {lab_pin.sym} 840 300 0 0 {name=l30 lab=gln}
 C {lab_pin.sym} 880 330 0 0 {name=l31 lab=xn}

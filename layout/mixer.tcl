@@ -58,6 +58,7 @@ proc tap {kind x1 x2 y} {
 set pitch_n 0.51
 set pitch_p 0.88
 set gate_pitch 1.4
+set quad_cover 50
 set core_mid 38.0
 set core_x [expr {$core_mid - 14.54}]
 set cap_left 0.0
@@ -127,11 +128,16 @@ proc dummy {name x y w tap_y} {
 # doubles the coupling between neighbouring stripes. Two vias at the foot of each stripe replace it.
 proc drop {net xc y level supply {foot 0} {pitch 0.7}} {
     set bus_y [expr {$y - 0.5 - $pitch * $level}]
-    set top [expr {$foot ? $y + 1.25 : $y + 0.4}]
+    set top [expr {$foot ? $y + $foot + 0.7 : $y + 0.4}]
+    # Gm sources reach their tap on Metal1, away from the Metal2 drops of the drains beside them
+    if {$net eq $supply && !$foot} {
+        rect metal1 [expr {$xc - 0.13}] [expr {$bus_y - 0.15}] [expr {$xc + 0.13}] [expr {$y + 0.3}]
+        return
+    }
     rect metal2 [expr {$xc - 0.1}] [expr {$bus_y - 0.15}] [expr {$xc + 0.1}] $top
     if {$foot} {
-        via 1 $xc [expr {$y + 0.55}] 0.13 0.1
-        via 1 $xc [expr {$y + 1.05}] 0.13 0.1
+        via 1 $xc [expr {$y + $foot}] 0.13 0.1
+        via 1 $xc [expr {$y + $foot + 0.5}] 0.13 0.1
     }
     if {$net eq $supply} {
         via 1 $xc $bus_y 0.15 0.1
@@ -144,16 +150,18 @@ proc drop {net xc y level supply {foot 0} {pitch 0.7}} {
 # Metal2, to its bus above. The generator's gate vias would crowd Metal1 between separate gates,
 # so they are left out and drawn here.
 proc nmos_row {name y w stripes gates below above {pitch 0.7}} {
-    global core_mid pitch_n gate_pitch offset
+    global core_mid pitch_n gate_pitch offset quad_cover
     set fingers [llength $gates]
     set width [expr {0.3 + $pitch_n * $fingers}]
     set x [grid [expr {$core_mid - $width / 2.0}]]
     set tap_y [expr {$y - 1.2}]
     dummy ${name}_dl [expr {$x - 1.72}] $y $w $tap_y
     dummy ${name}_dr [expr {$x + $width + 0.4}] $y $w $tap_y
-    set foot [expr {$w > 1.0}]
+    set wide [expr {$w > 1.0}]
+    set cover [expr {$wide ? $quad_cover : 100}]
+    set foot [expr {$wide ? $w / 2.0 - $cover * ($w - 0.14) / 200.0 + 0.5 : 0}]
     place $name sg13_lv_nmos $x $y w $w l 0.13 nf $fingers topc 1 botc 0 conn_gates 0 viagate 0 \
-        viasrc [expr {$foot ? 0 : 100}] viadrn [expr {$foot ? 0 : 100}]
+        viasrc 0 viadrn [expr {$wide ? 0 : 100}] diffcov $cover
     row_tap p [expr {$x - 1.9}] [expr {$x + $width + 1.72}] $tap_y $offset(vss)
 
     for {set stripe 0} {$stripe <= $fingers} {incr stripe} {
@@ -192,7 +200,7 @@ proc pmos_row {name y w stripes} {
 
     for {set stripe 0} {$stripe <= $fingers} {incr stripe} {
         set net [lindex $stripes $stripe]
-        drop $net [expr {$x + 0.46 + $pitch_p * $stripe}] $y [lsearch {ifp vdd ifn} $net] vdd 1
+        drop $net [expr {$x + 0.46 + $pitch_p * $stripe}] $y [lsearch {ifp vdd ifn} $net] vdd 0.55
     }
     set gate_y [expr {$y + $w + 0.72}]
     for {set finger 0} {$finger < $fingers} {incr finger 4} {

@@ -58,6 +58,8 @@ proc tap {kind x1 x2 y} {
 set pitch_n 0.51
 set pitch_p 0.88
 set gate_pitch 1.4
+# The quad's contacts cover half of each finger, which takes about 1 fF of source to drain
+# coupling off xp and xn for a little more source and drain resistance.
 set quad_cover 50
 set core_mid 38.0
 set core_x [expr {$core_mid - 14.54}]
@@ -125,7 +127,8 @@ proc dummy {name x y w tap_y} {
 # Diffusion stripes drop on Metal2 to their bus below the row. A stripe on the supply level
 # lands on the tap strip instead, so the supply needs no bus beside the signal buses.
 # On wide rows the generator's full-length Metal2 is left out (`viasrc 0 viadrn 0`), because it
-# doubles the coupling between neighbouring stripes. Two vias at the foot of each stripe replace it.
+# doubles the coupling between neighbouring stripes. Two vias at the foot of each stripe replace it,
+# placed by foot, their height above the row, at the lower end of the contact.
 proc drop {net xc y level supply {foot 0} {pitch 0.7}} {
     set bus_y [expr {$y - 0.5 - $pitch * $level}]
     set top [expr {$foot ? $y + $foot + 0.7 : $y + 0.4}]

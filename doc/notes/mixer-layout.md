@@ -10,7 +10,7 @@ The transistors sit in one column of six rows down the middle of the cell, from 
 
 Each coupling capacitor is placed beside the rows it feeds, with the RF pair on the signal's own side of the column: C1 (gp) and C3 (glp) on the left, C2 (gn) and C4 (gln) on the right, C1 and C2 level with the Gm rows and C3 and C4 level with the quad rows. The bias resistors lie on their side along the bottom and top edges. R1 and R2 run under the Gm capacitors with their vbgm ends meeting in the middle, and R3 and R4 run above the LO capacitors. The outer end of each resistor drops on Metal5 straight into the bottom plate of its capacitor. The load resistors R5 and R6 lie above the PMOS rows, with cms on the short link between them.
 
-In every row the diffusion stripes drop on Metal2 to Metal3 buses below the row, and the gates rise to their buses above it. The buses only span their row. Vertical straps at fixed columns join the rows:
+In every row the drain and quad source stripes drop on Metal2 to Metal3 buses below the row, and the gates rise to their buses above it. The buses only span their row. Vertical straps at fixed columns join the rows:
 
 | net | layer | column (µm from the centre) |
 |---|---|---|
@@ -21,7 +21,7 @@ In every row the diffusion stripes drop on Metal2 to Metal3 buses below the row,
 | vdd | Metal1 | ±15.2 |
 | pgate | Metal4 | +15.6 |
 
-The capacitor feeds run on Metal5 from each bottom plate to its gate strap. Source stripes on vss or vdd land directly on the tap strip under their row, so neither supply has a bus beside the signal buses. The buses below the rows are ordered so that the two nets of a pair never sit side by side: xp, tap, xn in the Gm rows, ifp, source, ifn in the quad rows (1.1 µm apart) and ifp, tap, ifn in the PMOS rows. The gate buses are 1.4 µm apart. On the quad and PMOS rows the generator's full-length Metal2 on each stripe is left out (`viasrc 0 viadrn 0`), and two vias at the foot of the stripe take its place. Every NMOS row has a two-finger dummy at each end, with gate, source and drain on vss, which LVS drops.
+The capacitor feeds run on Metal5 from each bottom plate to its gate strap. Source stripes on vss or vdd land directly on the tap strip under their row, so neither supply has a bus beside the signal buses. In the Gm rows they come down on Metal1 and carry no Metal2 at all (`viasrc 0`), which keeps them away from the Metal2 drops of xp and xn beside them. The buses below the rows are ordered so that the two nets of a pair never sit side by side: xp, tap, xn in the Gm rows, ifp, source, ifn in the quad rows (1.1 µm apart) and ifp, tap, ifn in the PMOS rows. The gate buses are 1.4 µm apart. On the quad and PMOS rows the generator's full-length Metal2 on each stripe is left out (`viasrc 0 viadrn 0`), and two vias at the foot of the stripe take its place. The quad's contacts cover half of each finger (`diffcov 50`), so its foot vias sit 1.53 µm up the stripe, at the lower end of the contact. Every NMOS row has a two-finger dummy at each end, with gate, source and drain on vss, which LVS drops.
 
 | port | layer | where |
 |---|---|---|
@@ -38,7 +38,7 @@ The capacitor feeds run on Metal5 from each bottom plate to its gate strap. Sour
 Each matched row is one generated device with shared diffusions, so a drain stripe always serves two fingers of the same transistor. The fingers are assigned by drain stripe in the pattern A | BB AA BB ... | A, with sources on the odd stripes.
 
 - The Gm pair takes two rows of 22 fingers of 1 µm. With 11 drain pairs per transistor no single row can be symmetric, so the second row swaps M1 and M2. The finger positions of each device then sum to 115 in one row and 116 in the other, and both devices share one centroid.
-- The quad takes one row of 16 fingers of 4 µm per source node, with M3/M4 on `xp` and M6/M5 on `xn`. Each row is mirror-symmetric, the drains of both rows line up column by column, and the LO phases are crossed between the rows.
+- The quad takes one row of 8 fingers of 4 µm per source node, with M3/M4 on `xp` and M6/M5 on `xn`. Each row is mirror-symmetric, the drains of both rows line up column by column, and the LO phases are crossed between the rows.
 - The PMOS loads take two rows of 32 fingers of 5 µm, each mirror-symmetric.
 
 The straps of each pair sit at mirrored columns, so both halves see the same wiring.
@@ -66,6 +66,17 @@ With the extracted mixer in the chain and the balun still a schematic, `signoff 
 - The quad couples its sources to its drains (about 33 fF in total, worth about 0.4 dB) along the 4 µm Metal1 stripes and the Metal2 drops below them. Leaving out the generator's Metal2 on the stripes took off about a third of it.
 - The gp/gn to vss caps include the Metal5 bottom plates of C1 and C2 over the substrate.
 
+A later pass (`doc/notes/core-gain.md`) measured each stage's gain in the chain and found that the quad source nodes now cost the most, about 0.03 dB a femtofarad at ss_hot and 7920 MHz. The switches went from 8 to 4 fingers of 4 µm, the quad's contacts were shortened to half the finger, and the Gm source stripes lost their Metal2. At commit 57cc75e the wiring is 214.4 fF:
+
+| caps (fF) | cbf190b | 57cc75e |
+|---|---|---|
+| vss–xp, vss–xn | 12.4, 15.7 | 6.0, 7.9 |
+| ifp and ifn to xp, to xn | 16.4, 16.7 | 7.2, 7.4 |
+| xn–xp | 1.9 | 4.0 |
+| xp, xn in total | 32.7, 36.6 | 18.8, 21.2 |
+
+xn–xp grew because the Metal2 of the vss stripes no longer sits between the xp and xn drops of the Gm rows. It costs twice its value for a differential signal, and the change still takes 1 to 2 fF a side off in that count.
+
 ## Problems on the way
 
 - With separate gates (`conn_gates 0`) at l = 0.13 µm, the generator's gate vias leave 0.08 µm of Metal1 between neighbouring gates (M1.b). The NMOS rows are therefore generated with `viagate 0`, and each gate is lifted by a short Metal1 riser and a via drawn in the script.
@@ -74,9 +85,11 @@ With the extracted mixer in the chain and the balun still a schematic, `signoff 
 - Magic writes rppd without EXTBlock (111/0), so the extraction found no resistors. `layout/finish_gds.py` covers the pSD of every resistor body with EXTBlock, which satisfies Rppd.d.
 - The foot vias of the PMOS stripes first sat 0.055 µm from the end of the 0.26 µm Metal1 stripe, which fails the endcap rule V1.c1. They now sit 0.25 µm up the stripe, and the second via is 0.5 µm above the first (V1.b).
 - The resistors are turned on their side with `rotate 90` right after placement. Rotation keeps the lower left corner of the instance, so the script places them by that corner.
+- With the quad's contacts at half the finger (`diffcov 50`), foot vias placed 0.2 and 0.3 µm above the nominal lower end of the contact failed V1.c1 on every lower via. They now sit 0.5 µm above it.
+- Leaving the generator's Metal2 off the Gm stripes with `viadrn 0` failed LVS, because the generator's drain stripes are the xp and xn stripes here, which then had nothing to reach their drops. The vss stripes are its source stripes, and they go without Metal2 (`viasrc 0`).
 
 ## Results
 
-`signoff run signoff/mixer.toml` gives zero DRC errors, an LVS match and 251.5 fF of wiring capacitance (C only) at commit 53cfd69, and 252.4 fF since the load pair was lengthened (commit cbf190b). The `swapped_drain` fault (`tests/faults/mixer_swapped_drain.patch`) is caught by LVS.
+`signoff run signoff/mixer.toml` gives zero DRC errors, an LVS match and 251.5 fF of wiring capacitance (C only) at commit 53cfd69, 252.4 fF since the load pair was lengthened (commit cbf190b) and 214.4 fF with the four-finger switches (commit 57cc75e). The `swapped_drain` fault (`tests/faults/mixer_swapped_drain.patch`) is caught by LVS.
 
-The `cmfb_pm` row first gave no value. `benches/cmfb_loop.sp` read the Gm current from `@n.xdut.xmixer.xm1` and `xm2`, and the extracted netlist renumbers its devices, so ngspice reported an error and signoff discarded the run. In DC all of the Gm current flows through the PMOS loads, so the bench now takes it as `i(vmixer)`. The row holds on the extracted mixer at every corner, worst 70.3° at ss_cold (`signoff run signoff/mixer.toml` at commit 244c1e1) and 69.7° with the present layout and load pair (commit e8865dc), within 1.5° of the schematic.
+The `cmfb_pm` row first gave no value. `benches/cmfb_loop.sp` read the Gm current from `@n.xdut.xmixer.xm1` and `xm2`, and the extracted netlist renumbers its devices, so ngspice reported an error and signoff discarded the run. In DC all of the Gm current flows through the PMOS loads, so the bench now takes it as `i(vmixer)`. The row holds on the extracted mixer at every corner, worst 70.3° at ss_cold (`signoff run signoff/mixer.toml` at commit 244c1e1) and 69.7° with the longer load pair (commit e8865dc), within 1.5° of the schematic. With the four-finger switches it is 70.2° (commit 57cc75e).

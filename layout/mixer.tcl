@@ -58,6 +58,9 @@ proc tap {kind x1 x2 y} {
 set pitch_n 0.51
 set pitch_p 0.88
 set gate_pitch 1.4
+# The quad's contacts cover half of each finger, which takes about 1 fF of source to drain
+# coupling off xp and xn for a little more source and drain resistance.
+set quad_cover 50
 set core_mid 38.0
 set core_x [expr {$core_mid - 14.54}]
 set cap_left 0.0
@@ -124,14 +127,20 @@ proc dummy {name x y w tap_y} {
 # Diffusion stripes drop on Metal2 to their bus below the row. A stripe on the supply level
 # lands on the tap strip instead, so the supply needs no bus beside the signal buses.
 # On wide rows the generator's full-length Metal2 is left out (`viasrc 0 viadrn 0`), because it
-# doubles the coupling between neighbouring stripes. Two vias at the foot of each stripe replace it.
+# doubles the coupling between neighbouring stripes. Two vias at the foot of each stripe replace it,
+# placed by foot, their height above the row, at the lower end of the contact.
 proc drop {net xc y level supply {foot 0} {pitch 0.7}} {
     set bus_y [expr {$y - 0.5 - $pitch * $level}]
-    set top [expr {$foot ? $y + 1.25 : $y + 0.4}]
+    set top [expr {$foot ? $y + $foot + 0.7 : $y + 0.4}]
+    # Gm sources reach their tap on Metal1, away from the Metal2 drops of the drains beside them
+    if {$net eq $supply && !$foot} {
+        rect metal1 [expr {$xc - 0.13}] [expr {$bus_y - 0.15}] [expr {$xc + 0.13}] [expr {$y + 0.3}]
+        return
+    }
     rect metal2 [expr {$xc - 0.1}] [expr {$bus_y - 0.15}] [expr {$xc + 0.1}] $top
     if {$foot} {
-        via 1 $xc [expr {$y + 0.55}] 0.13 0.1
-        via 1 $xc [expr {$y + 1.05}] 0.13 0.1
+        via 1 $xc [expr {$y + $foot}] 0.13 0.1
+        via 1 $xc [expr {$y + $foot + 0.5}] 0.13 0.1
     }
     if {$net eq $supply} {
         via 1 $xc $bus_y 0.15 0.1
@@ -144,16 +153,18 @@ proc drop {net xc y level supply {foot 0} {pitch 0.7}} {
 # Metal2, to its bus above. The generator's gate vias would crowd Metal1 between separate gates,
 # so they are left out and drawn here.
 proc nmos_row {name y w stripes gates below above {pitch 0.7}} {
-    global core_mid pitch_n gate_pitch offset
+    global core_mid pitch_n gate_pitch offset quad_cover
     set fingers [llength $gates]
     set width [expr {0.3 + $pitch_n * $fingers}]
     set x [grid [expr {$core_mid - $width / 2.0}]]
     set tap_y [expr {$y - 1.2}]
     dummy ${name}_dl [expr {$x - 1.72}] $y $w $tap_y
     dummy ${name}_dr [expr {$x + $width + 0.4}] $y $w $tap_y
-    set foot [expr {$w > 1.0}]
+    set wide [expr {$w > 1.0}]
+    set cover [expr {$wide ? $quad_cover : 100}]
+    set foot [expr {$wide ? $w / 2.0 - $cover * ($w - 0.14) / 200.0 + 0.5 : 0}]
     place $name sg13_lv_nmos $x $y w $w l 0.13 nf $fingers topc 1 botc 0 conn_gates 0 viagate 0 \
-        viasrc [expr {$foot ? 0 : 100}] viadrn [expr {$foot ? 0 : 100}]
+        viasrc 0 viadrn [expr {$wide ? 0 : 100}] diffcov $cover
     row_tap p [expr {$x - 1.9}] [expr {$x + $width + 1.72}] $tap_y $offset(vss)
 
     for {set stripe 0} {$stripe <= $fingers} {incr stripe} {
@@ -192,7 +203,7 @@ proc pmos_row {name y w stripes} {
 
     for {set stripe 0} {$stripe <= $fingers} {incr stripe} {
         set net [lindex $stripes $stripe]
-        drop $net [expr {$x + 0.46 + $pitch_p * $stripe}] $y [lsearch {ifp vdd ifn} $net] vdd 1
+        drop $net [expr {$x + 0.46 + $pitch_p * $stripe}] $y [lsearch {ifp vdd ifn} $net] vdd 0.55
     }
     set gate_y [expr {$y + $w + 0.72}]
     for {set finger 0} {$finger < $fingers} {incr finger 4} {
@@ -239,10 +250,10 @@ set stripes [pattern 22 xn xp vss]
 nmos_row gm_b [lindex $rows_y 1] 1.0 $stripes [gate_nets $stripes 22 {xp gp xn gn}] {xp vss xn} {gp gn}
 
 # switching quad right above: M3/M4 on xp, M6/M5 on xn, drains aligned by column and LO phases crossed
-set stripes [pattern 16 ifp ifn xp]
-nmos_row quad_p [lindex $rows_y 2] 4.0 $stripes [gate_nets $stripes 16 {ifp glp ifn gln}] {ifp xp ifn} {glp gln} 1.1
-set stripes [pattern 16 ifp ifn xn]
-nmos_row quad_n [lindex $rows_y 3] 4.0 $stripes [gate_nets $stripes 16 {ifp gln ifn glp}] {ifp xn ifn} {glp gln} 1.1
+set stripes [pattern 8 ifp ifn xp]
+nmos_row quad_p [lindex $rows_y 2] 4.0 $stripes [gate_nets $stripes 8 {ifp glp ifn gln}] {ifp xp ifn} {glp gln} 1.1
+set stripes [pattern 8 ifp ifn xn]
+nmos_row quad_n [lindex $rows_y 3] 4.0 $stripes [gate_nets $stripes 8 {ifp gln ifn glp}] {ifp xn ifn} {glp gln} 1.1
 
 # PMOS loads M7/M8 in a shared n-well
 pmos_row load_a [lindex $rows_y 4] 5.0 [pattern 32 ifp ifn vdd]

@@ -4,15 +4,7 @@ drc off
 snap internal
 load mixer_draw -silent
 
-# drawing helpers
-proc grid {value} {
-    return [expr {round($value * 200.0) / 200.0}]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
-    paint $layer
-}
+source layout/common.tcl
 
 # A via of 0.2 um, with pads that reach lower and upper from its centre.
 proc via {level x y {lower 0.2} {upper 0.2}} {
@@ -22,20 +14,16 @@ proc via {level x y {lower 0.2} {upper 0.2}} {
     rect via$level [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
-proc stack {x y from to} {
-    for {set level $from} {$level < $to} {incr level} {
+# padded vias from metal lo up to metal hi at one point
+proc via_column {x y lo hi} {
+    for {set level $lo} {$level < $hi} {incr level} {
         via $level $x $y
     }
 }
 
-proc place {name cell x y args} {
-    box values [grid $x]um [grid $y]um [grid $x]um [grid $y]um
-    magic::gencell sg13g2::$cell $name {*}$args doports 0
-}
-
 # Resistors lie on their side. Rotation keeps the lower left corner of the instance.
 proc place_flat {name cell x y args} {
-    place $name $cell $x $y {*}$args
+    place_corner $cell $name $x $y {*}$args
     select cell $name
     rotate 90
     select clear
@@ -98,7 +86,7 @@ proc strap {net layer x {reach {}}} {
         }
         lassign $span x1 x2
         dict set buses $key [list [expr {min($x1, $x - 0.3)}] [expr {max($x2, $x + 0.3)}]]
-        stack $x $y 3 $layer
+        via_column $x $y 3 $layer
         lappend levels $y
     }
     set low [tcl::mathfunc::min {*}$levels]
@@ -115,7 +103,7 @@ proc row_tap {kind x1 x2 y reach} {
 
 # NMOS dummy: both diffusions go down to the tap on Metal1, the gate strip to a drain on Metal2
 proc dummy {name x y w tap_y} {
-    place $name sg13_lv_nmos $x $y w $w l 0.13 nf 2 topc 1 botc 0 conn_gates 1
+    place_corner sg13_lv_nmos $name $x $y w $w l 0.13 nf 2 topc 1 botc 0 conn_gates 1
     for {set stripe 0} {$stripe < 3} {incr stripe} {
         set xc [expr {$x + 0.15 + 0.51 * $stripe}]
         rect metal1 [expr {$xc - 0.13}] $tap_y [expr {$xc + 0.13}] [expr {$y + 0.3}]
@@ -163,7 +151,7 @@ proc nmos_row {name y w stripes gates below above {pitch 0.7}} {
     set wide [expr {$w > 1.0}]
     set cover [expr {$wide ? $quad_cover : 100}]
     set foot [expr {$wide ? $w / 2.0 - $cover * ($w - 0.14) / 200.0 + 0.5 : 0}]
-    place $name sg13_lv_nmos $x $y w $w l 0.13 nf $fingers topc 1 botc 0 conn_gates 0 viagate 0 \
+    place_corner sg13_lv_nmos $name $x $y w $w l 0.13 nf $fingers topc 1 botc 0 conn_gates 0 viagate 0 \
         viasrc 0 viadrn [expr {$wide ? 0 : 100}] diffcov $cover
     row_tap p [expr {$x - 1.9}] [expr {$x + $width + 1.72}] $tap_y $offset(vss)
 
@@ -198,7 +186,7 @@ proc pmos_row {name y w stripes} {
     set x $core_x
     set width [expr {0.92 + $pitch_p * $fingers}]
     set right [expr {$x + $width}]
-    place $name sg13_lv_pmos $x $y w $w l 0.5 nf $fingers topc 1 botc 0 conn_gates 1 viagate 0 viasrc 0 viadrn 0
+    place_corner sg13_lv_pmos $name $x $y w $w l 0.5 nf $fingers topc 1 botc 0 conn_gates 1 viagate 0 viasrc 0 viadrn 0
     row_tap n [expr {$x + 0.3}] [expr {$right - 0.3}] [expr {$y - 1.2}] $offset(vdd)
 
     for {set stripe 0} {$stripe <= $fingers} {incr stripe} {
@@ -301,10 +289,10 @@ set feed_quad [expr {$gate_quad + 4.3}]
 foreach name {c1 c2 c3 c4} side {-1 1 -1 1} y [list $cap_low $cap_low $cap_high $cap_high] feed [list $feed_gm $feed_gm $feed_quad $feed_quad] {
     set strap_x [expr {$core_mid + $side * $offset(gate)}]
     if {$side < 0} {
-        place $name cap_cmim $cap_left $y w 18 l 18
+        place_corner cap_cmim $name $cap_left $y w 18 l 18
         rect metal5 19.0 [expr {$feed - 0.3}] [expr {$strap_x + 0.3}] [expr {$feed + 0.3}]
     } else {
-        place $name cap_cmim $cap_right $y w 18 l 18
+        place_corner cap_cmim $name $cap_right $y w 18 l 18
         rect metal5 [expr {$strap_x - 0.3}] [expr {$feed - 0.3}] [expr {$cap_right + 0.2}] [expr {$feed + 0.3}]
     }
     via 4 $strap_x $feed
@@ -322,7 +310,7 @@ foreach name {r1 r2 r3 r4} x [list $bias_left $bias_right $bias_left $bias_right
         inner [concat $bias_inner $bias_inner] {
     place_flat $name rppd $x $y w 0.5 l 30 bar 0 guard 0
     set yc [expr {$y + 0.25}]
-    stack $outer $yc 1 5
+    via_column $outer $yc 1 5
     via 1 $inner $yc
     if {$y == 0.0} {
         rect metal5 [expr {$outer - 0.3}] [expr {$yc - 0.2}] [expr {$outer + 0.3}] [expr {$cap_low + 0.6}]
@@ -345,7 +333,7 @@ foreach name {r5 r6} x [list [expr {$core_mid - 0.5 - $load_length}] [expr {$cor
         set inner [expr {$x + 0.19}]
         set net ifn
     }
-    stack $outer $load_y 1 5
+    via_column $outer $load_y 1 5
     set strap_x [column $net]
     rect metal5 [expr {min($outer, $strap_x) - 0.3}] [expr {$load_y - 0.3}] [expr {max($outer, $strap_x) + 0.3}] [expr {$load_y + 0.3}]
     via 1 $inner $load_y
@@ -378,9 +366,7 @@ foreach {name layer x y} [list \
         pgate metal4 [column pgate] $gate_load \
         cms metal2 $core_mid $load_y] {
     incr index
-    box values [grid $x]um [grid $y]um [grid $x]um [grid $y]um
-    label $name c $layer
-    port make $index
+    pin $name $index $layer $x $y $x $y
 }
 
 file mkdir build/layout

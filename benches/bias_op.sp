@@ -13,6 +13,7 @@ xdut vdd 0 ref rf_in lo_p lo_n if_p if_n lofem
 .control
 set num_threads=1
 save @n.xdut.xcore.xbias.xmnref.nsg13_lv_nmos[ids] @n.xdut.xcore.xbias.xmnp.nsg13_lv_nmos[ids] @n.xdut.xcore.xbias.xmncm.nsg13_lv_nmos[ids] @n.xdut.xcore.xbias.xmpref.nsg13_lv_pmos[ids] @n.xdut.xcore.xbias.xmp1.nsg13_lv_pmos[ids] @n.xdut.xcore.xbias.xmp2.nsg13_lv_pmos[ids] @n.xdut.xcore.xbias.xmp3.nsg13_lv_pmos[ids] @n.xdut.xcore.xbias.xmp4.nsg13_lv_pmos[ids] @n.xdut.xcore.xbias.xmp4b.nsg13_lv_pmos[ids] @n.xdut.xcore.xbias.xmnbuf.nsg13_lv_nmos[ids] @n.xdut.xcore.xbias.xmp6.nsg13_lv_pmos[ids] @n.xdut.xcore.xbias.xmp7.nsg13_lv_pmos[ids] @n.xdut.xcore.xbias.xmp8.nsg13_lv_pmos[ids] @n.xdut.xcore.xbias.xmp9.nsg13_lv_pmos[ids] @n.xdut.xcore.xbias.xmnvt.nsg13_lv_nmos[ids]
++ @n.xdut.xcore.xbias.xmrc1.nsg13_lv_nmos[ids] v(xdut.xcore.xbias.r1_mid) v(xdut.xcore.xlna.c1)
 + v(xdut.xcore.vb1) v(xdut.xcore.vb2) v(xdut.xcore.vbsf) v(xdut.xcore.vbcg) v(xdut.xcore.vbsink) v(xdut.xcore.vbgm) v(xdut.vblo) v(xdut.xcore.vcm) v(xdut.xcore.ibcmfb) v(xdut.xcore.vbbuf)
 
 * the slowest node is the PMOS mirror gate, about 10 pF, so 2 us covers settling
@@ -51,6 +52,14 @@ let vb1_ua = vb1_now*1e6
 let worst_error = max(worst_error, abs(vb1_ua/20 - 1)*100)
 let worst_drift = max(worst_drift, abs(vb1_now/vb1_early - 1)*100)
 print vb1_ua
+* vb1's replica stack: MR1 under a copy of MC1, so its drain sits near ML1's drain c1
+meas tran vb1_cascode_now avg @n.xdut.xcore.xbias.xmrc1.nsg13_lv_nmos[ids] from=1.9u to=2u
+meas tran vb1_replica_vds_v avg v(xdut.xcore.xbias.r1_mid) from=1.9u to=2u
+meas tran lna_c1_v avg v(xdut.xcore.xlna.c1) from=1.9u to=2u
+let vb1_cascode_ua = vb1_cascode_now*1e6
+let worst_error = max(worst_error, abs(vb1_cascode_ua/20 - 1)*100)
+let vb1_replica_vds_error_mv = (vb1_replica_vds_v - lna_c1_v)*1e3
+print vb1_cascode_ua vb1_replica_vds_error_mv
 meas tran vb2_now avg @n.xdut.xcore.xbias.xmp2.nsg13_lv_pmos[ids] from=1.9u to=2u
 meas tran vb2_early avg @n.xdut.xcore.xbias.xmp2.nsg13_lv_pmos[ids] from=1.5u to=1.6u
 let vb2_ua = vb2_now*1e6

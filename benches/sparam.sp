@@ -24,12 +24,16 @@ xdut vdd 0 ref rf_in lo_p lo_n if_p if_n lofem
 
 .control
 set num_threads=1
-save v(rf_in) v(port2) v(xdut.xcore.d2) v(xdut.xcore.xlna.c1)
+save v(rf_in) v(port2) v(xdut.xcore.d2) v(xdut.xcore.xlna.c1) v(xdut.xcore.xbias.r1_mid) @n.xdut.xcore.xlna.xml1.nsg13_lv_nmos[ids] @n.xdut.xcore.xlna.xml3.nsg13_lv_nmos[ids] @n.xdut.xcore.xlna.xml2.nsg13_lv_nmos[ids]
 
-* ML1 drain level under its cascode
+* ML1 drain level under its cascode, its replica's drain, and the stage currents
 op
 let lna_c1_v = v(xdut.xcore.xlna.c1)
-print lna_c1_v
+let bias_r1_mid_v = v(xdut.xcore.xbias.r1_mid)
+let lna_ml1_ma = @n.xdut.xcore.xlna.xml1.nsg13_lv_nmos[ids]*1e3
+let lna_ml3_ma = @n.xdut.xcore.xlna.xml3.nsg13_lv_nmos[ids]*1e3
+let lna_ml2_ma = @n.xdut.xcore.xlna.xml2.nsg13_lv_nmos[ids]*1e3
+print lna_c1_v bias_r1_mid_v lna_ml1_ma lna_ml3_ma lna_ml2_ma
 
 * 50 MHz grid, so 3.1, 5.5 and 8 GHz are points 52, 100 and 150
 ac lin 391 0.5e9 20e9

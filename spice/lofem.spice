@@ -5,10 +5,10 @@
 + rf_in lo_p lo_n if_p if_n pgate_amp pgate_load vblo vblop vblon
 
 * input match and LNA tanks
-xlg rf_in lna_in coil l=0.94n q=9
-xl1 rf_in vss coil l=4.44n q=9.5
-xls lna_src vss coil l=0.75n q=7.4
-xll1 d1 vdd_lna coil l=5.8n q=7
+xlg rf_in lna_in coil l=1.1n q=9
+xl1 rf_in vss coil l=4.79n q=9.5
+xls lna_src vss coil l=0.81n q=7.4
+xll1 d1 vdd_lna coil l=5.45n q=7
 xll2 d2 vdd_lna coil l=8.2n q=11.7
 
 xlna vdd_lna vss lna_in lna_src d1 d2 vb1 vb2 vbsf lna

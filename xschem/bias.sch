@@ -108,18 +108,18 @@ C {lab_pin.sym} 1820 -30 0 0 {name=l66 lab=ibcmfb}
 C {lab_pin.sym} 1820 -60 0 0 {name=l67 lab=vdd}
 T {20 uA} 1840 -80 0 0 0 0.2 0.2 {}
 T {replica diodes} 0 100 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MRC1 l=0.13u w=0.575u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MRC1 l=0.13u w=0.585u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 0 {name=l152 lab=vb1}
 C {lab_pin.sym} -20 200 0 0 {name=l153 lab=vdd}
 C {lab_pin.sym} 20 230 0 0 {name=l154 lab=r1_mid}
 C {lab_pin.sym} 20 200 0 0 {name=l155 lab=vss}
 T {MC1 copy, gate on vdd as MC1's, so MR1's VDS follows ML1's} 40 180 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MR1 l=0.13u w=4.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MR1 l=0.13u w=3.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 270 0 0 {name=l68 lab=r1_mid}
 C {lab_pin.sym} -20 300 0 0 {name=l69 lab=vb1}
 C {lab_pin.sym} 20 330 0 0 {name=l70 lab=vss}
 C {lab_pin.sym} 20 300 0 0 {name=l71 lab=vss}
-T {ML1 copy, 1:140 of 600u, 3.15 mA at tt with its drain under MRC1} 40 280 0 0 0 0.2 0.2 {}
+T {ML1 copy, 1:137 of 520u, 3.15 mA at tt with its drain under MRC1} 40 280 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=MR2 l=0.13u w=0.49u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 170 0 0 {name=l72 lab=vb2}
 C {lab_pin.sym} 180 200 0 0 {name=l73 lab=vb2}

@@ -21,22 +21,22 @@ C {sg13g2_pr/rppd.sym} 520 0 0 0 {name=R1 w=0.5e-6 l=38.5e-6 model=rppd body=vss
 C {lab_pin.sym} 520 -30 0 0 {name=l3 lab=vb1}
 C {lab_pin.sym} 520 30 0 0 {name=l4 lab=g1}
 T {20k gate feed} 480 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 0 0 0 {name=ML1 l=0.13u w=600u ng=120 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 0 0 0 {name=ML1 l=0.13u w=520u ng=104 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 -30 0 0 {name=l5 lab=c1}
 C {lab_pin.sym} 760 0 0 0 {name=l6 lab=g1}
 C {lab_pin.sym} 800 30 0 0 {name=l7 lab=src}
 C {lab_pin.sym} 800 0 0 0 {name=l8 lab=vss}
-T {Cgs of 0.64 pF sets the match, 3 mA} 740 60 0 0 0.2 0.2 {}
+T {Cgs of about 0.56 pF sets the match, 3 mA} 740 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 0 {name=MC1 l=0.13u w=80u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 -30 0 0 {name=l9 lab=d1}
 C {lab_pin.sym} 1020 0 0 0 {name=l10 lab=vdd}
 C {lab_pin.sym} 1060 30 0 0 {name=l11 lab=c1}
 C {lab_pin.sym} 1060 0 0 0 {name=l12 lab=vss}
 T {cascode, gm against c1 and d1 cap} 1000 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1300 0 0 0 {name=R2 w=2e-6 l=5.57e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1300 0 0 0 {name=R2 w=2e-6 l=5.79e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 -30 0 0 {name=l13 lab=d1}
 C {lab_pin.sym} 1300 30 0 0 {name=l14 lab=vdd}
-T {720 ohm across LL1, flattens stage 1} 1260 60 0 0 0.2 0.2 {}
+T {750 ohm across LL1, flattens stage 1} 1260 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 0 0 0 {name=ML3 l=0.13u w=36u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 -30 0 0 {name=l15 lab=vdd}
 C {lab_pin.sym} 1540 0 0 0 {name=l16 lab=d1}

@@ -109,6 +109,9 @@ foreach name $contributors
 end
 let noise_8000_rest_pct = 100 - noise_8000_source_pct - listed
 print noise_8000_rest_pct
+print share_lna_ml1 share_lna_mc1 share_lna_ml3 share_lna_ms3 share_lna_ml2 share_lna_r1 share_lna_r2 share_lna_r3
+print share_bias_mr1 share_bias_mr2 share_bias_mr3 share_bias_mp1 share_bias_mp2 share_bias_mp3
+print share_coil_lg share_coil_l1 share_coil_ls share_coil_ll1 share_coil_ll2
 
 * three largest, named by block and device
 foreach rank first second third

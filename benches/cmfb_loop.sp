@@ -24,7 +24,7 @@ iprobe 0 pgate_load dc 0 ac 0
 set num_threads=1
 
 * LO peak on each switch gate, from the conv_7128 transient at tt
-let lo_peak = 0.38
+let lo_peak = 0.39
 let shift = vector(3)
 let shift[1] = lo_peak
 let shift[2] = -lo_peak

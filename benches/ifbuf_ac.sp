@@ -9,8 +9,8 @@ xbias vdd 0 ref vb1 vb2 vbsf vbcg vbsink vbgm vblo vcm ibcmfb vbbuf bias
 * The PMOS loads' output resistance is left out, which only raises the source resistance.
 vdrive drive 0 dc 0.7 ac 1
 vreturn return 0 dc 0.7 ac 1 180
-xsourcep drive inp 0 rppd w=2e-6 l=7.7e-6 m=1 b=0
-xsourcen return inn 0 rppd w=2e-6 l=7.7e-6 m=1 b=0
+xsourcep drive inp 0 rppd w=2e-6 l=9e-6 m=1 b=0
+xsourcen return inn 0 rppd w=2e-6 l=9e-6 m=1 b=0
 
 vmeter vdd vdd_buffer 0
 xbuffer vdd_buffer 0 inp inn if_p if_n vbbuf ifbuf

@@ -26,18 +26,19 @@ class RecordError(Exception):
     """The record can't give a trustworthy gain."""
 
 
-def read_record(path):
-    """Return time, rf and if columns of a wrdata file with two vectors."""
+def read_columns(path, count):
+    """Return the time column and the values of each of count vectors of a wrdata file."""
     if not os.path.isfile(path):
         raise RecordError(f"{path}: no such record")
+    columns = 2 * count
     rows = []
     with open(path) as handle:
         for number, line in enumerate(handle, 1):
             fields = line.split()
             if not fields:
                 continue
-            if len(fields) != 4:
-                raise RecordError(f"{path}:{number}: expected 4 columns, found {len(fields)}")
+            if len(fields) != columns:
+                raise RecordError(f"{path}:{number}: expected {columns} columns, found {len(fields)}")
             try:
                 values = [float(field) for field in fields]
             except ValueError:
@@ -48,9 +49,16 @@ def read_record(path):
     if len(rows) < 16:
         raise RecordError(f"{path}: only {len(rows)} samples")
     data = np.array(rows)
-    if np.max(np.abs(data[:, 0] - data[:, 2])) > 1e-15:
-        raise RecordError(f"{path}: the two vectors are on different time grids")
-    return data[:, 0], data[:, 1], data[:, 3]
+    time = data[:, 0]
+    if np.max(np.abs(data[:, 0::2] - time[:, None])) > 1e-15:
+        raise RecordError(f"{path}: the vectors are on different time grids")
+    return time, [data[:, 2 * index + 1] for index in range(count)]
+
+
+def read_record(path):
+    """Return time, rf and if columns of a wrdata file with two vectors."""
+    time, (rf, intermediate) = read_columns(path, 2)
+    return time, rf, intermediate
 
 
 def available_peak_volts(power_dbm, ohms=SOURCE_OHMS):
@@ -140,24 +148,30 @@ def add_window_arguments(parser):
     parser.add_argument("--periods", type=int, default=4, help="IF periods in the window")
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+def record_main(program, description, measure, argv=None, prefix=False):
+    """Command line of a measurement on one wrdata record, which prints name = value lines."""
+    parser = argparse.ArgumentParser(description=description)
     parser.add_argument("record", help="wrdata file, relative to $SIGNOFF_DIR when that is set")
     add_window_arguments(parser)
     parser.add_argument("--power", type=float, default=-40.0, help="available RF power in dBm")
-    parser.add_argument("--prefix", default="", help="prefix of the printed figure names")
+    if prefix:
+        parser.add_argument("--prefix", default="", help="prefix of the printed figure names")
     arguments = parser.parse_args(argv)
 
     path = os.path.join(os.environ.get("SIGNOFF_DIR", ""), arguments.record)
     try:
-        figures = conversion_gain(path, arguments.rf, arguments.lo, arguments.intermediate,
-                                  arguments.start, arguments.periods, arguments.power)
+        figures = measure(path, arguments.rf, arguments.lo, arguments.intermediate,
+                          arguments.start, arguments.periods, arguments.power)
     except RecordError as error:
-        print(f"spectrum: refused: {error}", file=sys.stderr)
+        print(f"{program}: refused: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
-        print(f"{arguments.prefix}{name} = {value:.4f}")
+        print(f"{getattr(arguments, 'prefix', '')}{name} = {value:.4f}")
     return 0
+
+
+def main(argv=None):
+    return record_main("spectrum", __doc__.splitlines()[0], conversion_gain, argv, prefix=True)
 
 
 if __name__ == "__main__":

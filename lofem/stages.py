@@ -6,15 +6,14 @@ d2 and rfp - rfn, and the IF line at ifp - ifn and if_p - if_n. The record must 
 checks as a conversion record, so a bench with LO and RF swapped cannot report a stage gain.
 """
 
-import argparse
 import math
 import os
 import sys
 
 import numpy as np
 
-from lofem.spectrum import (RecordError, add_window_arguments, available_peak_volts, bin_of,
-                            line_amplitudes, window, GAMMA_MAX, LO_REJECT_DB)
+from lofem.spectrum import (RecordError, available_peak_volts, bin_of, line_amplitudes, read_columns, record_main,
+                            window, GAMMA_MAX, LO_REJECT_DB)
 
 NODES = ("rf_in", "d2", "rfp", "rfn", "ifp", "ifn", "if_p", "if_n")
 
@@ -29,31 +28,8 @@ STAGES = (
 
 def read_nodes(path):
     """Return the time column and a {node: values} map of a wrdata file holding NODES in order."""
-    if not os.path.isfile(path):
-        raise RecordError(f"{path}: no such record")
-    columns = 2 * len(NODES)
-    rows = []
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != columns:
-                raise RecordError(f"{path}:{number}: expected {columns} columns, found {len(fields)}")
-            try:
-                values = [float(field) for field in fields]
-            except ValueError:
-                raise RecordError(f"{path}:{number}: not a number: {line.strip()[:60]}")
-            if not all(math.isfinite(value) for value in values):
-                raise RecordError(f"{path}:{number}: value is not finite")
-            rows.append(values)
-    if len(rows) < 16:
-        raise RecordError(f"{path}: only {len(rows)} samples")
-    data = np.array(rows)
-    time = data[:, 0]
-    if np.max(np.abs(data[:, 0::2] - time[:, None])) > 1e-15:
-        raise RecordError(f"{path}: the vectors are on different time grids")
-    return time, {node: data[:, 2 * index + 1] for index, node in enumerate(NODES)}
+    time, values = read_columns(path, len(NODES))
+    return time, dict(zip(NODES, values))
 
 
 def pair_values(nodes, pair):
@@ -101,22 +77,7 @@ def stage_gains(path, rf_hz, lo_hz, if_hz=264e6, start=30e-9, periods=4, power_d
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("record", help="wrdata file, relative to $SIGNOFF_DIR when that is set")
-    add_window_arguments(parser)
-    parser.add_argument("--power", type=float, default=-40.0, help="available RF power in dBm")
-    arguments = parser.parse_args(argv)
-
-    path = os.path.join(os.environ.get("SIGNOFF_DIR", ""), arguments.record)
-    try:
-        figures = stage_gains(path, arguments.rf, arguments.lo, arguments.intermediate,
-                              arguments.start, arguments.periods, arguments.power)
-    except RecordError as error:
-        print(f"stages: refused: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.4f}")
-    return 0
+    return record_main("stages", __doc__.splitlines()[0], stage_gains, argv)
 
 
 if __name__ == "__main__":

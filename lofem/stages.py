@@ -7,7 +7,6 @@ checks as a conversion record, so a bench with LO and RF swapped cannot report a
 """
 
 import math
-import os
 import sys
 
 import numpy as np

@@ -12,7 +12,7 @@ xdut vdd 0 ref rf_in lo_p lo_n if_p if_n lofem
 
 .control
 set num_threads=1
-save @n.xdut.xcore.xbias.xmnref.nsg13_lv_nmos[ids] @n.xdut.xcore.xbias.xmnp.nsg13_lv_nmos[ids] @n.xdut.xcore.xbias.xmncm.nsg13_lv_nmos[ids] @n.xdut.xcore.xbias.xmpref.nsg13_lv_pmos[ids] @n.xdut.xcore.xbias.xmp1.nsg13_lv_pmos[ids] @n.xdut.xcore.xbias.xmp2.nsg13_lv_pmos[ids] @n.xdut.xcore.xbias.xmp3.nsg13_lv_pmos[ids] @n.xdut.xcore.xbias.xmp4.nsg13_lv_pmos[ids] @n.xdut.xcore.xbias.xmp4b.nsg13_lv_pmos[ids] @n.xdut.xcore.xbias.xmnbuf.nsg13_lv_nmos[ids] @n.xdut.xcore.xbias.xmp6.nsg13_lv_pmos[ids] @n.xdut.xcore.xbias.xmp7.nsg13_lv_pmos[ids] @n.xdut.xcore.xbias.xmp8.nsg13_lv_pmos[ids] @n.xdut.xcore.xbias.xmp9.nsg13_lv_pmos[ids] @n.xdut.xcore.xbias.xmnvt.nsg13_lv_nmos[ids]
+save @n.xdut.xcore.xbias.xmnref.nsg13_lv_nmos[ids] @n.xdut.xcore.xbias.xmnp.nsg13_lv_nmos[ids] @n.xdut.xcore.xbias.xmncm.nsg13_lv_nmos[ids] @n.xdut.xcore.xbias.xmpref.nsg13_lv_pmos[ids] @n.xdut.xcore.xbias.xmp1.nsg13_lv_pmos[ids] @n.xdut.xcore.xbias.xmp2.nsg13_lv_pmos[ids] @n.xdut.xcore.xbias.xmp3.nsg13_lv_pmos[ids] @n.xdut.xcore.xbias.xmp4.nsg13_lv_pmos[ids] @n.xdut.xcore.xbias.xmp4b.nsg13_lv_pmos[ids] @n.xdut.xcore.xbias.xmnbuf.nsg13_lv_nmos[ids] @n.xdut.xcore.xbias.xmp6.nsg13_lv_pmos[ids] @n.xdut.xcore.xbias.xmp7.nsg13_lv_pmos[ids] @n.xdut.xcore.xbias.xmp8.nsg13_lv_pmos[ids] @n.xdut.xcore.xbias.xmp9.nsg13_lv_pmos[ids] @n.xdut.xcore.xbias.xmnvt.nsg13_lv_nmos[ids] @n.xdut.xcore.xbias.xmpwa.nsg13_lv_pmos[ids] @n.xdut.xcore.xbias.xmnwb.nsg13_lv_nmos[ids] @n.xdut.xcore.xbias.xmngs.nsg13_lv_nmos[ids]
 + @n.xdut.xcore.xbias.xmrc1.nsg13_lv_nmos[ids] v(xdut.xcore.xbias.r1_mid) v(xdut.xcore.xlna.c1)
 + v(xdut.xcore.vb1) v(xdut.xcore.vb2) v(xdut.xcore.vbsf) v(xdut.xcore.vbcg) v(xdut.xcore.vbsink) v(xdut.xcore.vbgm) v(xdut.vblo) v(xdut.xcore.vcm) v(xdut.xcore.ibcmfb) v(xdut.xcore.vbbuf)
 
@@ -95,16 +95,39 @@ let vbcg_ua = vbcg_now*1e6
 let worst_error = max(worst_error, abs(vbcg_ua/20 - 1)*100)
 let worst_drift = max(worst_drift, abs(vbcg_now/vbcg_early - 1)*100)
 print vbcg_ua
-meas tran vbgm_now avg @n.xdut.xcore.xbias.xmp7.nsg13_lv_pmos[ids] from=1.9u to=2u
-meas tran vbgm_early avg @n.xdut.xcore.xbias.xmp7.nsg13_lv_pmos[ids] from=1.5u to=1.6u
+* vbgm follows the Widlar current through MNWB, 18.33 times over in MP7 less the fixed 9.5 uA of MNGS.
+* The Widlar current has no design value of its own (it follows T over the rppd sheet), so the
+* branch is checked against 18.33 times its measured value less 9.5 uA.
+meas tran ptat_leg_now avg @n.xdut.xcore.xbias.xmpwa.nsg13_lv_pmos[ids] from=1.9u to=2u
+meas tran ptat_leg_early avg @n.xdut.xcore.xbias.xmpwa.nsg13_lv_pmos[ids] from=1.5u to=1.6u
+let ptat_leg_ua = ptat_leg_now*1e6
+let worst_error = max(worst_error, abs(ptat_leg_ua/2.5 - 1)*100)
+let worst_drift = max(worst_drift, abs(ptat_leg_now/ptat_leg_early - 1)*100)
+print ptat_leg_ua
+meas tran widlar_now avg @n.xdut.xcore.xbias.xmnwb.nsg13_lv_nmos[ids] from=1.9u to=2u
+meas tran widlar_early avg @n.xdut.xcore.xbias.xmnwb.nsg13_lv_nmos[ids] from=1.5u to=1.6u
+let widlar_ua = widlar_now*1e6
+let worst_drift = max(worst_drift, abs(widlar_now/widlar_early - 1)*100)
+print widlar_ua
+meas tran gm_sink_now avg @n.xdut.xcore.xbias.xmngs.nsg13_lv_nmos[ids] from=1.9u to=2u
+meas tran gm_sink_early avg @n.xdut.xcore.xbias.xmngs.nsg13_lv_nmos[ids] from=1.5u to=1.6u
+let gm_sink_ua = gm_sink_now*1e6
+let worst_error = max(worst_error, abs(gm_sink_ua/9.5 - 1)*100)
+let worst_drift = max(worst_drift, abs(gm_sink_now/gm_sink_early - 1)*100)
+print gm_sink_ua
+meas tran vbgm_feed_now avg @n.xdut.xcore.xbias.xmp7.nsg13_lv_pmos[ids] from=1.9u to=2u
+meas tran vbgm_feed_early avg @n.xdut.xcore.xbias.xmp7.nsg13_lv_pmos[ids] from=1.5u to=1.6u
+let vbgm_now = vbgm_feed_now - gm_sink_now
+let vbgm_early = vbgm_feed_early - gm_sink_early
 let vbgm_ua = vbgm_now*1e6
-let worst_error = max(worst_error, abs(vbgm_ua/20 - 1)*100)
+let vbgm_design_ua = 18.33*widlar_ua - 9.5
+let worst_error = max(worst_error, abs(vbgm_ua/vbgm_design_ua - 1)*100)
 let worst_drift = max(worst_drift, abs(vbgm_now/vbgm_early - 1)*100)
-print vbgm_ua
+print vbgm_ua vbgm_design_ua
 meas tran vblo_now avg @n.xdut.xcore.xbias.xmp8.nsg13_lv_pmos[ids] from=1.9u to=2u
 meas tran vblo_early avg @n.xdut.xcore.xbias.xmp8.nsg13_lv_pmos[ids] from=1.5u to=1.6u
 let vblo_ua = vblo_now*1e6
-let worst_error = max(worst_error, abs(vblo_ua/20 - 1)*100)
+let worst_error = max(worst_error, abs(vblo_ua/10 - 1)*100)
 let worst_drift = max(worst_drift, abs(vblo_now/vblo_early - 1)*100)
 print vblo_ua
 meas tran ibcmfb_now avg @n.xdut.xcore.xbias.xmp9.nsg13_lv_pmos[ids] from=1.9u to=2u
@@ -121,8 +144,8 @@ let vbcg_feed_ua = vbcg_feed_now*1e6
 let worst_drift = max(worst_drift, abs(vbcg_feed_now/vbcg_feed_early - 1)*100)
 print vbcg_feed_ua
 
-* the bias cell's own supply current: reference, PMOS mirror, the vcm resistor and the vbcg feed
-let bias_supply_ua = (50u + vcm_leg_now + pmos_diode_now + vb1_now + vb2_now + vbsf_now + vbsink_now + vbbuf_now + vbcg_now + vbgm_now + vblo_now + ibcmfb_now + vbcg_feed_now)*1e6
+* the bias cell's own supply current: reference, PMOS mirror, the vcm resistor, the vbcg feed and the Widlar legs
+let bias_supply_ua = (50u + vcm_leg_now + pmos_diode_now + vb1_now + vb2_now + vbsf_now + vbsink_now + vbbuf_now + vbcg_now + vbgm_feed_now + vblo_now + ibcmfb_now + vbcg_feed_now + ptat_leg_now + widlar_now)*1e6
 let worst_branch_error_pct = worst_error
 let settling_drift_pct = worst_drift
 print bias_supply_ua worst_branch_error_pct settling_drift_pct

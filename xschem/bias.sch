@@ -89,18 +89,18 @@ C {lab_pin.sym} 1180 -60 0 0 {name=l53 lab=pref}
 C {lab_pin.sym} 1220 -30 0 0 {name=l54 lab=vbcg}
 C {lab_pin.sym} 1220 -60 0 0 {name=l55 lab=vdd}
 T {20 uA} 1240 -80 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -60 0 0 {name=MP7 l=2u w=48u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -60 0 0 {name=MP7 l=2u w=55u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 -90 0 0 {name=l56 lab=vdd}
-C {lab_pin.sym} 1380 -60 0 0 {name=l57 lab=pref}
+C {lab_pin.sym} 1380 -60 0 0 {name=l57 lab=gm_ptat}
 C {lab_pin.sym} 1420 -30 0 0 {name=l58 lab=vbgm}
 C {lab_pin.sym} 1420 -60 0 0 {name=l59 lab=vdd}
-T {20 uA} 1440 -80 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -60 0 0 {name=MP8 l=2u w=48u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {18.3 times MPT, 29.5 uA at tt, MNGS takes 9.5 uA of it back} 1440 -80 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -60 0 0 {name=MP8 l=2u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 -90 0 0 {name=l60 lab=vdd}
 C {lab_pin.sym} 1580 -60 0 0 {name=l61 lab=pref}
 C {lab_pin.sym} 1620 -30 0 0 {name=l62 lab=vblo}
 C {lab_pin.sym} 1620 -60 0 0 {name=l63 lab=vdd}
-T {20 uA} 1640 -80 0 0 0 0.2 0.2 {}
+T {10 uA, half a unit, to pay for the Widlar legs} 1640 -80 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -60 0 0 {name=MP9 l=2u w=48u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 -90 0 0 {name=l64 lab=vdd}
 C {lab_pin.sym} 1780 -60 0 0 {name=l65 lab=pref}
@@ -175,10 +175,10 @@ C {lab_pin.sym} 1380 200 0 0 {name=l105 lab=vblo}
 C {lab_pin.sym} 1420 230 0 0 {name=l106 lab=lo_mid}
 C {lab_pin.sym} 1420 200 0 0 {name=l107 lab=vss}
 T {one switch finger, diode} 1440 180 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1400 330 0 0 {name=RLO w=0.5e-6 l=31e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1400 330 0 0 {name=RLO w=0.5e-6 l=75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 300 0 0 {name=l108 lab=lo_mid}
 C {lab_pin.sym} 1400 360 0 0 {name=l109 lab=vss}
-T {Gm copy VDS, 0.31 V at 20 uA, room for the RF swing} 1420 310 0 0 0 0.2 0.2 {}
+T {Gm copy VDS, 0.39 V at 10 uA, 30 mV over the old level so the Gm pair keeps its VDS at -25 dBm and ss_cold} 1420 310 0 0 0 0.2 0.2 {}
 C {devices/capa.sym} 200 500 0 0 {name=CW1 m=1 value=5f footprint=1206 device="wire load" lvs_ignore=open}
 C {lab_pin.sym} 200 470 0 0 {name=l110 lab=iref}
 C {lab_pin.sym} 200 530 0 0 {name=l111 lab=vss}
@@ -226,3 +226,38 @@ C {sg13g2_pr/rppd.sym} 1000 830 0 0 {name=RVT w=0.5e-6 l=6e-6 model=rppd body=vs
 C {lab_pin.sym} 1000 800 0 0 {name=l150 lab=cg_feed}
 C {lab_pin.sym} 1000 860 0 0 {name=l151 lab=cg_mid}
 T {about 35 uA into cg_mid at tt, vbcg and the sink VDS rise 0.43 V per volt of vdd} 1020 810 0 0 0 0.2 0.2 {}
+T {Gm current that follows T over the rppd sheet} 1400 620 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 700 0 0 {name=MPWA l=2u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 670 0 0 {name=l160 lab=vdd}
+C {lab_pin.sym} 1380 700 0 0 {name=l161 lab=pref}
+C {lab_pin.sym} 1420 730 0 0 {name=l162 lab=ptat_ref}
+C {lab_pin.sym} 1420 700 0 0 {name=l163 lab=vdd}
+T {2.5 uA, an eighth of a unit} 1440 680 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 800 0 0 {name=MNWA l=0.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 770 0 0 {name=l164 lab=ptat_ref}
+C {lab_pin.sym} 1380 800 0 0 {name=l165 lab=ptat_ref}
+C {lab_pin.sym} 1420 830 0 0 {name=l166 lab=vss}
+C {lab_pin.sym} 1420 800 0 0 {name=l167 lab=vss}
+T {Widlar diode, weak inversion at 2.5 uA} 1440 780 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 800 0 0 {name=MNWB l=0.5u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 770 0 0 {name=l168 lab=gm_ptat}
+C {lab_pin.sym} 1580 800 0 0 {name=l169 lab=ptat_ref}
+C {lab_pin.sym} 1620 830 0 0 {name=l170 lab=ptat_src}
+C {lab_pin.sym} 1620 800 0 0 {name=l171 lab=vss}
+T {eight times MNWA, about 0.1 V of delta VGS on RW} 1640 780 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1600 930 0 0 {name=RW w=0.5e-6 l=124e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1600 900 0 0 {name=l172 lab=ptat_src}
+C {lab_pin.sym} 1600 960 0 0 {name=l173 lab=vss}
+T {about 64k, 1.6 uA at tt, falls with the sheet and rises with T} 1620 910 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 700 0 0 {name=MPT l=2u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 670 0 0 {name=l174 lab=vdd}
+C {lab_pin.sym} 1780 700 0 0 {name=l175 lab=gm_ptat}
+C {lab_pin.sym} 1820 730 0 0 {name=l176 lab=gm_ptat}
+C {lab_pin.sym} 1820 700 0 0 {name=l177 lab=vdd}
+T {mirror diode, unit density} 1840 680 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 800 0 0 {name=MNGS l=4u w=0.95u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 770 0 0 {name=l178 lab=vbgm}
+C {lab_pin.sym} 1780 800 0 0 {name=l179 lab=iref}
+C {lab_pin.sym} 1820 830 0 0 {name=l180 lab=vss}
+C {lab_pin.sym} 1820 800 0 0 {name=l181 lab=vss}
+T {9.5 uA off vbgm, so the Gm current falls to 0.6 of tt at ss_cold} 1840 780 0 0 0 0.2 0.2 {}

@@ -10,9 +10,12 @@ xlo lo_p lo_n losource f=7392e6 dbm=-300
 xload if_p if_n ifload
 xdut vdd 0 ref rf_in lo_p lo_n if_p if_n lofem
 
+* die temperature for the tracking branches' design current
+btemp die_temp 0 v=temper
+
 .control
 set num_threads=1
-save @n.xdut.xcore.xbias.xmnref.nsg13_lv_nmos[ids] @n.xdut.xcore.xbias.xmnp.nsg13_lv_nmos[ids] @n.xdut.xcore.xbias.xmncm.nsg13_lv_nmos[ids] @n.xdut.xcore.xbias.xmpref.nsg13_lv_pmos[ids] @n.xdut.xcore.xbias.xmp1.nsg13_lv_pmos[ids] @n.xdut.xcore.xbias.xmp2.nsg13_lv_pmos[ids] @n.xdut.xcore.xbias.xmp3.nsg13_lv_pmos[ids] @n.xdut.xcore.xbias.xmp4.nsg13_lv_pmos[ids] @n.xdut.xcore.xbias.xmp4b.nsg13_lv_pmos[ids] @n.xdut.xcore.xbias.xmnbuf.nsg13_lv_nmos[ids] @n.xdut.xcore.xbias.xmp6.nsg13_lv_pmos[ids] @n.xdut.xcore.xbias.xmp7.nsg13_lv_pmos[ids] @n.xdut.xcore.xbias.xmp8.nsg13_lv_pmos[ids] @n.xdut.xcore.xbias.xmp9.nsg13_lv_pmos[ids] @n.xdut.xcore.xbias.xmnvt.nsg13_lv_nmos[ids]
+save @n.xdut.xcore.xbias.xmnref.nsg13_lv_nmos[ids] @n.xdut.xcore.xbias.xmnp.nsg13_lv_nmos[ids] @n.xdut.xcore.xbias.xmncm.nsg13_lv_nmos[ids] @n.xdut.xcore.xbias.xmpref.nsg13_lv_pmos[ids] @n.xdut.xcore.xbias.xmp1.nsg13_lv_pmos[ids] @n.xdut.xcore.xbias.xmp2.nsg13_lv_pmos[ids] @n.xdut.xcore.xbias.xmp3.nsg13_lv_pmos[ids] @n.xdut.xcore.xbias.xmp4.nsg13_lv_pmos[ids] @n.xdut.xcore.xbias.xmp4b.nsg13_lv_pmos[ids] @n.xdut.xcore.xbias.xmnbuf.nsg13_lv_nmos[ids] @n.xdut.xcore.xbias.xmp6.nsg13_lv_pmos[ids] @n.xdut.xcore.xbias.xmp7.nsg13_lv_pmos[ids] @n.xdut.xcore.xbias.xmp8.nsg13_lv_pmos[ids] @n.xdut.xcore.xbias.xmp9.nsg13_lv_pmos[ids] @n.xdut.xcore.xbias.xmnvt.nsg13_lv_nmos[ids] @n.xdut.xcore.xbias.xmpt.nsg13_lv_pmos[ids] v(die_temp)
 + @n.xdut.xcore.xbias.xmrc1.nsg13_lv_nmos[ids] v(xdut.xcore.xbias.r1_mid) v(xdut.xcore.xlna.c1)
 + v(xdut.xcore.vb1) v(xdut.xcore.vb2) v(xdut.xcore.vbsf) v(xdut.xcore.vbcg) v(xdut.xcore.vbsink) v(xdut.xcore.vbgm) v(xdut.vblo) v(xdut.xcore.vcm) v(xdut.xcore.ibcmfb) v(xdut.xcore.vbbuf)
 
@@ -48,8 +51,18 @@ let worst_drift = max(worst_drift, abs(pmos_diode_now/pmos_diode_early - 1)*100)
 print pmos_diode_ua
 meas tran vb1_now avg @n.xdut.xcore.xbias.xmp1.nsg13_lv_pmos[ids] from=1.9u to=2u
 meas tran vb1_early avg @n.xdut.xcore.xbias.xmp1.nsg13_lv_pmos[ids] from=1.5u to=1.6u
+* vb1, vb2 and vbsf come from the tracking diode, whose design current is
+* 20.6 uA at 27 C and rises 0.214 %/C, the slope of tt between -40 and 85 C
+meas tran die_temp_c avg v(die_temp) from=1.9u to=2u
+let track_design_ua = 20.6*(1 + 2.14e-3*(die_temp_c - 27))
+meas tran track_now avg @n.xdut.xcore.xbias.xmpt.nsg13_lv_pmos[ids] from=1.9u to=2u
+meas tran track_early avg @n.xdut.xcore.xbias.xmpt.nsg13_lv_pmos[ids] from=1.5u to=1.6u
+let track_ua = track_now*1e6
+let worst_error = max(worst_error, abs(track_ua/track_design_ua - 1)*100)
+let worst_drift = max(worst_drift, abs(track_now/track_early - 1)*100)
+print die_temp_c track_design_ua track_ua
 let vb1_ua = vb1_now*1e6
-let worst_error = max(worst_error, abs(vb1_ua/20 - 1)*100)
+let worst_error = max(worst_error, abs(vb1_ua/track_design_ua - 1)*100)
 let worst_drift = max(worst_drift, abs(vb1_now/vb1_early - 1)*100)
 print vb1_ua
 * vb1's replica stack: MR1 under a copy of MC1, so its drain sits near ML1's drain c1
@@ -57,19 +70,19 @@ meas tran vb1_cascode_now avg @n.xdut.xcore.xbias.xmrc1.nsg13_lv_nmos[ids] from=
 meas tran vb1_replica_vds_v avg v(xdut.xcore.xbias.r1_mid) from=1.9u to=2u
 meas tran lna_c1_v avg v(xdut.xcore.xlna.c1) from=1.9u to=2u
 let vb1_cascode_ua = vb1_cascode_now*1e6
-let worst_error = max(worst_error, abs(vb1_cascode_ua/20 - 1)*100)
+let worst_error = max(worst_error, abs(vb1_cascode_ua/track_design_ua - 1)*100)
 let vb1_replica_vds_error_mv = (vb1_replica_vds_v - lna_c1_v)*1e3
 print vb1_cascode_ua vb1_replica_vds_error_mv
 meas tran vb2_now avg @n.xdut.xcore.xbias.xmp2.nsg13_lv_pmos[ids] from=1.9u to=2u
 meas tran vb2_early avg @n.xdut.xcore.xbias.xmp2.nsg13_lv_pmos[ids] from=1.5u to=1.6u
 let vb2_ua = vb2_now*1e6
-let worst_error = max(worst_error, abs(vb2_ua/20 - 1)*100)
+let worst_error = max(worst_error, abs(vb2_ua/track_design_ua - 1)*100)
 let worst_drift = max(worst_drift, abs(vb2_now/vb2_early - 1)*100)
 print vb2_ua
 meas tran vbsf_now avg @n.xdut.xcore.xbias.xmp3.nsg13_lv_pmos[ids] from=1.9u to=2u
 meas tran vbsf_early avg @n.xdut.xcore.xbias.xmp3.nsg13_lv_pmos[ids] from=1.5u to=1.6u
 let vbsf_ua = vbsf_now*1e6
-let worst_error = max(worst_error, abs(vbsf_ua/20 - 1)*100)
+let worst_error = max(worst_error, abs(vbsf_ua/track_design_ua - 1)*100)
 let worst_drift = max(worst_drift, abs(vbsf_now/vbsf_early - 1)*100)
 print vbsf_ua
 * vbsink takes two 20 uA units
@@ -121,8 +134,8 @@ let vbcg_feed_ua = vbcg_feed_now*1e6
 let worst_drift = max(worst_drift, abs(vbcg_feed_now/vbcg_feed_early - 1)*100)
 print vbcg_feed_ua
 
-* the bias cell's own supply current: reference, PMOS mirror, the vcm resistor and the vbcg feed
-let bias_supply_ua = (50u + vcm_leg_now + pmos_diode_now + vb1_now + vb2_now + vbsf_now + vbsink_now + vbbuf_now + vbcg_now + vbgm_now + vblo_now + ibcmfb_now + vbcg_feed_now)*1e6
+* the bias cell's own supply current: reference, PMOS mirror, tracking diode, the vcm resistor and the vbcg feed
+let bias_supply_ua = (50u + vcm_leg_now + pmos_diode_now + track_now + vb1_now + vb2_now + vbsf_now + vbsink_now + vbbuf_now + vbcg_now + vbgm_now + vblo_now + ibcmfb_now + vbcg_feed_now)*1e6
 let worst_branch_error_pct = worst_error
 let settling_drift_pct = worst_drift
 print bias_supply_ua worst_branch_error_pct settling_drift_pct

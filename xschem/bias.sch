@@ -55,22 +55,22 @@ C {lab_pin.sym} 20 -60 0 0 {name=l31 lab=vdd}
 T {20 uA diode, long and wide to hold 0.16 V of VSD} 40 -80 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -60 0 0 {name=MP1 l=2u w=48u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -90 0 0 {name=l32 lab=vdd}
-C {lab_pin.sym} 180 -60 0 0 {name=l33 lab=pref}
+C {lab_pin.sym} 180 -60 0 0 {name=l33 lab=ptrack}
 C {lab_pin.sym} 220 -30 0 0 {name=l34 lab=vb1}
 C {lab_pin.sym} 220 -60 0 0 {name=l35 lab=vdd}
-T {20 uA each, same unit} 240 -80 0 0 0 0.2 0.2 {}
+T {tracking unit, 20.6 uA at 27 C rising 0.21 %/C} 240 -80 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -60 0 0 {name=MP2 l=2u w=48u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -90 0 0 {name=l36 lab=vdd}
-C {lab_pin.sym} 380 -60 0 0 {name=l37 lab=pref}
+C {lab_pin.sym} 380 -60 0 0 {name=l37 lab=ptrack}
 C {lab_pin.sym} 420 -30 0 0 {name=l38 lab=vb2}
 C {lab_pin.sym} 420 -60 0 0 {name=l39 lab=vdd}
-T {20 uA} 440 -80 0 0 0 0.2 0.2 {}
+T {tracking unit} 440 -80 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -60 0 0 {name=MP3 l=2u w=48u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -90 0 0 {name=l40 lab=vdd}
-C {lab_pin.sym} 580 -60 0 0 {name=l41 lab=pref}
+C {lab_pin.sym} 580 -60 0 0 {name=l41 lab=ptrack}
 C {lab_pin.sym} 620 -30 0 0 {name=l42 lab=vbsf}
 C {lab_pin.sym} 620 -60 0 0 {name=l43 lab=vdd}
-T {20 uA} 640 -80 0 0 0 0.2 0.2 {}
+T {tracking unit} 640 -80 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -60 0 0 {name=MP4 l=2u w=48u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -90 0 0 {name=l44 lab=vdd}
 C {lab_pin.sym} 780 -60 0 0 {name=l45 lab=pref}
@@ -226,3 +226,23 @@ C {sg13g2_pr/rppd.sym} 1000 830 0 0 {name=RVT w=0.5e-6 l=6e-6 model=rppd body=vs
 C {lab_pin.sym} 1000 800 0 0 {name=l150 lab=cg_feed}
 C {lab_pin.sym} 1000 860 0 0 {name=l151 lab=cg_mid}
 T {about 35 uA into cg_mid at tt, vbcg and the sink VDS rise 0.43 V per volt of vdd} 1020 810 0 0 0 0.2 0.2 {}
+T {LNA tracking current} 2200 -460 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 -300 0 0 {name=MNW l=4u w=25u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2220 -330 0 0 {name=lw1 lab=ptrack}
+C {lab_pin.sym} 2180 -300 0 0 {name=lw2 lab=iref}
+C {lab_pin.sym} 2220 -270 0 0 {name=lw3 lab=wsrc}
+C {lab_pin.sym} 2220 -300 0 0 {name=lw4 lab=vss}
+T {five reference units, its VGS falls short of the reference diode's by I R} 2240 -320 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2200 -170 0 0 {name=RW w=0.5e-6 l=32e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2200 -200 0 0 {name=lw5 lab=wsrc}
+C {lab_pin.sym} 2200 -140 0 0 {name=lw6 lab=vss}
+T {carries the reference diode's overdrive, which grows as mobility falls} 2220 -190 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -60 0 0 {name=MPT l=2u w=48u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 -90 0 0 {name=lw7 lab=vdd}
+C {lab_pin.sym} 2380 -60 0 0 {name=lw8 lab=ptrack}
+C {lab_pin.sym} 2420 -30 0 0 {name=lw9 lab=ptrack}
+C {lab_pin.sym} 2420 -60 0 0 {name=lw10 lab=vdd}
+T {tracking diode, the PMOS mirror's unit} 2440 -80 0 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2400 100 0 0 {name=CW13 m=1 value=5f footprint=1206 device="wire load" lvs_ignore=open}
+C {lab_pin.sym} 2400 70 0 0 {name=lw11 lab=ptrack}
+C {lab_pin.sym} 2400 130 0 0 {name=lw12 lab=vss}

@@ -1,12 +1,12 @@
 # LNA noise figure at ss_hot
 
-This row is still open. On the present design (commit 8bb4380), `lna_noise` gives 5.28 dB at ss_hot and 8 GHz against the specification's 5 dB, and 5.27 dB at 3.1 GHz. The other corners pass, with 4.47 dB at tt, 3.67 dB at ss_cold and 3.65 dB at ff_cold. We don't think the limit can be reached within the present plan, and the reasons follow. The limit stays at 5 dB.
+This row is still open. On the present design (commit 407119b, attempt 8), `lna_noise` gives 5.10 dB at ss_hot and 8 GHz against the specification's 5 dB, and 4.98 dB at 3.1 GHz. The other corners pass, with 4.42 dB at tt, 3.96 dB at ss_cold and 3.78 dB at ff_cold. Attempt 5 (commit 8bb4380) gave 5.28 dB there. The limit stays at 5 dB.
 
-The present LNA has ML1 at 520 µm, re-matched with Lg 1.1 nH, L1 4.79 nH and Ls 0.81 nH, and biased from a replica MR1 that sits under a copy of MC1 with its gate on vdd. ML1 therefore carries 2.99 mA at ss_hot against 3.15 mA at tt. The note on LNA noise and input match gives its stage-by-stage noise factor at 3.1, 5.5 and 8 GHz.
+The present LNA has ML1 at 520 µm, re-matched with Lg 1.1 nH, L1 4.79 nH and Ls 0.81 nH, and biased from a replica MR1 that sits under a copy of MC1 with its gate on vdd. Since attempt 8 the replicas of ML1, ML2 and the follower are fed from a degenerated copy of the reference diode, whose current rises with temperature. ML1 carries 3.25 mA at ss_hot, 3.20 mA at tt and 2.49 mA at ss_cold. The note on LNA noise and input match gives its stage-by-stage noise factor at 3.1, 5.5 and 8 GHz.
 
 ## Attempts
 
-Each attempt has a record of its own (LNA noise figure, attempts 1 to 7) with its netlist lines, its figures at 3.1, 5.5 and 8 GHz and the command that made them. Attempts 1 and 2 were run on an exploratory deck that was never committed, and only the figures below survive from them.
+Each attempt has a record of its own (LNA noise figure, attempts 1 to 8) with its netlist lines, its figures at 3.1, 5.5 and 8 GHz and the command that made them. Attempts 1 and 2 were run on an exploratory deck that was never committed, and only the figures below survive from them.
 
 | attempt | change | NF tt, worst | NF ss_hot, worst | S11 tt | pin to d2, tt 7128 MHz | pin to d2, ss_hot 7920 MHz |
 |---|---|---|---|---|---|---|
@@ -17,6 +17,7 @@ Each attempt has a record of its own (LNA noise figure, attempts 1 to 7) with it
 | 5 | ML1 520 µm, Lg, L1, Ls, LL1 and R2 re-sized at the held current (8bb4380) | 4.47 dB | 5.28 dB | −10.0 dB | 17.0 dB | 14.3 dB |
 | 6 | MC1 120 or 160 µm with LL1 re-tuned, finger widths, not kept | 4.57 dB | 5.43 dB | −9.1 dB | 16.7 dB | 13.3 dB |
 | 7 | more gain ahead of the follower, past the ss_cold gain window, not kept | 4.35 dB | 5.13 dB | −10.0 dB | 18.1 dB | 15.4 dB |
+| 8 | vb1, vb2 and vbsf from a current that rises with temperature (407119b) | 4.42 dB | 5.10 dB | −10.0 dB | 17.2 dB | 14.8 dB |
 
 Attempts 1 and 2 came from a deck whose source resistor was 27 K too warm, which reads about 0.1 dB high. Attempt 3 is given as rerun on today's chain, 0.02 to 0.11 dB above its first figures, because the balun's vbcg feed has since changed d2's load. Attempt 6 lists its 120 µm variant.
 
@@ -43,6 +44,18 @@ The split below holds the ss process with ss_hot's wcs passives and moves the te
 
 The 1.08 V supply now costs 0.07 to 0.12 dB. Before attempt 4 it cost more, because ML1 lost 18% of its current there. The 85 °C temperature costs 0.74 to 0.78 dB. Every device and coil resistor is 58 K warmer against the same 290 K source, and mobility takes gm and fT from ML1 and MC1, so MC1's term grows by a third. At 85 °C and 1.2 V, with the supply out of the way, the NF is already 5.16 dB.
 
+The same split on attempt 8 (commit 407119b), where the LNA's bias rises with temperature, is below, run the same way (`signoff sim signoff/lofem.toml lna_noise --corner ss_hot --at temp=85 --at vdd=1.08 -j 1` and the other three). The 85 °C cost falls from 0.74 to 0.78 dB to 0.52 to 0.57 dB, and 85 °C at 1.2 V now passes with 4.98 dB. The supply still costs 0.06 to 0.12 dB. At 27 °C the ss process now reads 0.04 dB worse than in attempt 5, because the tracking current is set by an rppd and ss_hot's wcs sheet is 10% high.
+
+| attempt 8 | 27 °C, 1.2 V | 27 °C, 1.08 V | 85 °C, 1.2 V | 85 °C, 1.08 V |
+|---|---|---|---|---|
+| NF 3.1 GHz | 4.17 dB | 4.32 dB | 4.74 dB | 4.98 dB |
+| NF 8 GHz | 4.46 dB | 4.53 dB | 4.98 dB | 5.10 dB |
+| F at 8 GHz | 2.80 | 2.84 | 3.15 | 3.24 |
+| source | 35.8% | 35.2% | 31.7% | 30.9% |
+| MC1 | 22.3%, 0.62 | 22.4%, 0.64 | 23.7%, 0.75 | 23.7%, 0.77 |
+| ML1 | 16.0%, 0.45 | 15.5%, 0.44 | 15.8%, 0.50 | 15.2%, 0.49 |
+| stage 1 in F − 1 | 1.30 | 1.31 | 1.51 | 1.54 |
+
 ## Why the limit is out of reach
 
 5 dB is a noise factor of 3.16, so F − 1 must fall from 2.37 to 2.16 at 8 GHz, and at 3.1 GHz, which is at 5.27 dB as well.
@@ -51,7 +64,7 @@ At 8 GHz stage 1 gives 1.63 of the 2.37, most of it from MC1 (0.82) and ML1 (0.5
 
 At 3.1 GHz the follower, ML2 and the balun give 1.63 of the 2.37, because the stage-1 tank is below its peak. LL1 and R2 trade the two band edges against each other, and attempt 5 leaves them equal. More gain ahead of the follower lowers both edges, but the gain at ss_cold is already at the edge of what `compression` allows there. That row reads 0.96 dB against 1 dB in attempt 5. Attempt 7 allowed 1.25 dB more gain at ss_cold, which takes `compression` there to 1.13 dB, and still reached only 5.13 dB at ss_hot, because at 8 GHz the noise left is stage 1's own.
 
-So the best figure within the plan is attempt 5, 5.28 dB. Reaching 5 dB needs a change outside the LNA's present budget or the five coils. More stage-1 current would lower both the ML1 and the MC1 terms, but the current budget gives stage 1 3 mA. A coil at `c1` would tune its capacitance out, but it would be a sixth coil. A bias that rises with temperature would hold ML1's and MC1's gm at 85 °C, but it would raise the current at hot. More headroom in the chain's compression at ss_cold would open the gain window for attempt 7's direction, which is worth about 0.15 dB alone.
+So the best figure within the plan is attempt 8, 5.10 dB. Reaching 5 dB needs a change outside the LNA's present budget or the five coils. More stage-1 current would lower both the ML1 and the MC1 terms, but the current budget gives stage 1 3 mA. A coil at `c1` would tune its capacitance out, but it would be a sixth coil. A bias that rises with temperature is attempt 8. It wins 0.18 dB at ss_hot and gives back the margin of `compression` at ss_cold, but a current set by a resistor loses the wcs sheet at ss_hot, so ML1 gets only 3.25 mA there. About 3.5 mA would be needed. More headroom in the chain's compression at ss_cold would open the gain window for attempt 7's direction, which is worth about 0.15 dB alone. Attempt 8 leaves `compression` at 0.86 dB at ss_cold, so part of that window is open now, and it has not been tried on top of attempt 8.
 
 ## Margins the held current uses
 

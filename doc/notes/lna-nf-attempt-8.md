@@ -68,5 +68,6 @@ For scale, with the plain mirror of attempt 5 and MR1 narrowed (ML1's current ra
 | vb1 alone from the tracking diode, RW 33.5 µm | 5.18 dB | 0.92 dB |
 | vb1, vb2 and vbsf, RW 33.5 µm | 5.16 dB | 0.82 dB |
 | vb1, vb2 and vbsf, RW 32 µm (this attempt) | 5.10 dB | 0.86 dB |
+| vb1, vb2 and vbsf, RW 30.5 µm, ML1 3.31 mA at tt, past its 10% window | 5.04 dB | 0.90 dB |
 
-Each was run with `signoff sim signoff/lofem.toml lna_noise compress conv_7920 --corner ss_cold,ss_hot -j 3` (the first at all four corners) and was not committed.
+Each was run with `signoff sim signoff/lofem.toml lna_noise compress conv_7920 --corner ss_cold,ss_hot -j 3` (the first at all four corners, the last with `sparam` in place of `conv_7920` and tt added) and was not committed. Even at the top of ML1's window at tt the tracking leaves the row 0.04 dB short.

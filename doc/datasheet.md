@@ -20,7 +20,7 @@ LOFEM is the receiver front-end of a UWB radio on IHP SG13G2. It takes a single-
 | mixer | tailless Gm pair under a double-balanced switching quad, PMOS loads in parallel with an rppd pair | 0.9 mA |
 | CMFB | holds the mixer's output common mode near vdd − 0.4 V through the PMOS load gates | 0.1 mA |
 | IF buffer | one PMOS source follower a side, AC-coupled from the mixer | 0.8 mA |
-| bias | mirrors and replica stacks from the 50 µA reference, and a feed from vdd that lifts the balun's `vbcg` level with the supply | 0.33 mA with the reference |
+| bias | mirrors and replica stacks from the 50 µA reference, a feed from vdd that lifts the balun's `vbcg` level with the supply, and two currents that rise with temperature, one for the LNA stages and a Widlar source for the Gm pair | 0.35 mA with the reference |
 
 The balun and the mixer are drawn in Magic and simulated as extracted netlists. The LNA, CMFB, IF buffer and bias are simulated as schematics, with the kit's junction areas and estimated wire loads.
 
@@ -28,10 +28,10 @@ The five coils are lumped models in the top level (`spice/coil.spice`), with the
 
 | Coil | From, to | L (nH) | Q |
 |---|---|---|---|
-| Lg | rf_in to the LNA gate network | 0.94 | 9 |
-| L1 | rf_in to vss | 4.44 | 9.5 |
-| Ls | LNA source to vss | 0.75 | 7.4 |
-| LL1 | first-stage drain to vdd | 5.8 | 7 |
+| Lg | rf_in to the LNA gate network | 1.1 | 9 |
+| L1 | rf_in to vss | 4.79 | 9.5 |
+| Ls | LNA source to vss | 0.81 | 7.4 |
+| LL1 | first-stage drain to vdd | 5.45 | 7 |
 | LL2 | second-stage drain `d2` to vdd | 8.2 | 11.7 |
 
 ## Ports

@@ -2,6 +2,8 @@
 
 Once the chain simulated the extracted mixer and balun (commit 53cfd69, `signoff run signoff/lofem.toml`), two rows moved past their limits at ss_hot. The conversion gain at 7920 MHz fell to 15.67 dB, against 18.62 dB on the schematic, and the balun's phase error reached 5.25° (sample 10), against 3.8° with the schematic mixer as its load. Every other row held.
 
+This note describes the core as it stood then. The pole-matching C2 on `outp` has since been replaced by a series rppd on M3's drain (`doc/notes/balun-tilt.md`), and the mixer's switches and wiring were cut down (`doc/notes/core-gain.md`), so the figures below are history.
+
 ## Gain
 
 The drawn mixer still costs about 1.6 dB at tt after its rewiring (see the note on the mixer layout), and the drawn balun about 0.6 dB. The loss falls on every corner alike, so ss_hot, which already had the least gain, went below 16 dB at the top of the band.
@@ -27,7 +29,7 @@ The `vbcg` feed added later to the bias cell moved the gain mismatch to 0.58, 0.
 
 The gain at ss_hot and 7920 MHz keeps only 0.19 dB over the limit, against the 1.5 dB we aim for, and the compression at ss_cold keeps 0.21 dB against 0.3 dB. Both follow from the spread of gain over the corners (4.6 dB between tt and ss_hot at 7920 MHz), so more gain at ss_hot alone would need bias that tracks temperature and the rppd sheet, as `doc/crossings.md` proposes.
 
-The balun's own configuration loads it with the schematic mixer, whose wire loads are the 3 fF estimates. There the larger C2 over-corrects a little. The phase error is at most 1.4°, but the gain ratio tilts, and the worst sample reaches 1.04 dB at ff_cold (`signoff run signoff/balun.toml`).
+The balun's own configuration then loaded it with the schematic mixer, whose wire loads are the 3 fF estimates. There the larger C2 over-corrected a little. The phase error is at most 1.4°, but the gain ratio tilts, and the worst sample reaches 1.04 dB at ff_cold (`signoff run signoff/balun.toml`).
 
 ## Bench probes
 

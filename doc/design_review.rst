@@ -173,3 +173,49 @@ D2. The balun has no cascode on M4, for the phase lag that R13's cascode gave.
      - cosmetic
      - The plates are on inp and inn, driven from about 0.9 kΩ.
      - conv rows
+
+Review of the built specification
+----------------------------------
+
+Once every row of the specification was built, the chain was measured on a fresh clone and its plan for the next steps was read again by a reviewer with no part in it. Rows R22 to R27 are the faults found then that concern the specification itself. The last column comes from ``signoff run signoff/lofem.toml`` at commit 3ffff98 (the run that ``make datasheet`` made, with the balun and the mixer extracted), unless it names another run. The nominal balun figures come from ``signoff sim signoff/lofem.toml balun_ac --samples 0`` at the same commit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R22
+     - The nominal CG/CS gain ratio moved by 0.22 to 0.38 dB from 3.1 to 8 GHz, and every mismatch sample carried that tilt, so the worst of 16 reached 0.64 dB at ss_cold.
+     - blocks balun_gain_mismatch
+     - The pole-matching cap on ``outp`` gave way to R4, a 47 Ω rppd in series with M3's drain, which matches the phase with a fifth of the tilt (``doc/notes/balun-tilt.md``). More gate area on M4 and the sink, at 1.25 and 1.5 times, cost 0.27 to 0.56 dB of balun gain at ss_hot and 7920 MHz and raised the tilt, so it was not kept.
+     - ``balun_ac``: nominal tilt 0.091, 0.107, 0.114 and 0.075 dB (tt, ss_cold, ss_hot, ff_cold); worst of 16 samples 0.48 dB (tt), phase error 3.69° (ss_hot)
+   * - R23
+     - The balun's own configuration loaded the balun with the schematic mixer, while the balun was matched against the drawn one, so it read 0.74 dB where the chain read 0.58 dB.
+     - blocks the balun's sign-off
+     - ``signoff/balun.toml`` lists the mixer with its layout, so the balun is judged under the load it has in the product.
+     - ``signoff run signoff/balun.toml``: SIGNOFF PASS, with the chain's balun figures
+   * - R24
+     - The drawn core cost 2.4 dB at ss_hot and 7920 MHz (16.18 dB, 0.18 dB of margin), and the crossing of ss MOS with bcs passives read 14.92 dB.
+     - blocks margin on cg_7920, fails a crossing
+     - The stage bench found 2.1 dB of it in the mixer's wiring, about 0.03 dB a fF on the quad sources and 0.02 dB a fF on the Gm gates. The switches went from eight fingers to four and the wiring lost 38 fF (``doc/notes/core-gain.md``). The compression that the extra gain brought at ss_cold was taken back by a Gm bias from a Widlar source (``doc/notes/gain-tracking-bias.md``) and an LNA bias that rises with temperature (``doc/notes/lna-nf-attempt-8.md``).
+     - conv rows: least gain 18.62 dB (7920 MHz, ss_hot), every row at least 17.5 dB at every corner; ``compress`` 0.61 dB worst (tt); ``stage_gain``; cg_7920 at the crossings in ``doc/crossings.md``
+   * - R25
+     - The datasheet led with the model's IIP3 (−12.4 dBm at tt), 2.6 dB above the chain's two-tone figure, because a single-tone fit of memoryless stages sees only the in-phase part of each third-order term.
+     - misleads a user
+     - The datasheet gives the chain's two-tone IIP3 as the IP's figure, with the model's beside it and their difference, at tt and at ss_cold.
+     - ``make twotone``, ``doc/twotone.md`` and ``doc/twotone.csv``, read by ``datasheet/table.py``
+   * - R26
+     - ``signoff/pending`` listed the balun without its M4 cascode as an unbuilt cell, although it is a departure from the plan.
+     - misleads a reader
+     - The line is gone, and the departure stays as D2 above.
+     - ``signoff/pending``
+   * - R27
+     - ML1 carried 2.42 mA at ss_hot against 3.04 mA at tt, because its replica sat at VDS = VGS while ML1's drain sits one cascode VGS below vdd.
+     - blocks lna_nf
+     - MR1 sits under MRC1, a copy of MC1 with its gate on vdd (attempt 4, 5.48 dB at ss_hot). ML1 was narrowed to 520 µm and the input re-matched (attempt 5, 5.28 dB). vb1, vb2 and vbsf now rise with temperature (attempt 8, 5.10 dB). The analysis finds the last 0.1 dB out of reach within the current budget and the five coils, so the row stays open with its best figure (``doc/notes/lna-nf-ss-hot.md``, ``doc/notes/lna-nf-attempt-1.md`` to ``lna-nf-attempt-8.md``).
+     - ``lna_noise``: 5.10 dB at ss_hot, 4.42 dB at tt; ``sparam``: S11 −10.03 dB worst; ``bias_op``: branch error 9.13 % worst (ff_cold); listed in ``signoff/pending``
+
+D3. The bias cell draws 0.35 mA at tt with the 50 µA reference, against the specification's 0.3 mA for bias (``supply`` and ``bias_op`` at 3ffff98). The ``vbcg`` feed (35 µA) was added for the balun's gain mismatch, and the LNA's tracking diode (20 µA) and the Widlar legs (4 µA) for the noise figure and the compression. The whole chain draws 11.29 mA against the 11.1 mA of the budget.

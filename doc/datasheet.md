@@ -201,10 +201,12 @@ The balun and the mixer are drawn by `layout/balun.tcl` and `layout/mixer.tcl`, 
 
 ## Limitations
 
-The LNA noise figure misses its limit at the hot corner, and the balun gain mismatch misses for some mismatch samples. Both are on the pending list, which gives their reasons. At the crossing corners outside sign-off the LNA noise figure also misses when hot, and the gain at 7920 MHz misses with slow MOS against fast passives (`doc/crossings.md`).
+The LNA noise figure misses its limit at ss_hot, by about 0.1 dB at 8 GHz, and stays on the pending list with the analysis that finds the rest out of reach within the current budget and the five coils (`doc/notes/lna-nf-ss-hot.md`). The crossing corners outside sign-off are in `doc/crossings.md`, and the misses there are on the pending list too.
 
-The mixer noise is an estimate, as described above. The model's IIP2 and LO feedthrough come from the `model_mismatch` bench, which fits each mismatch sample's balun imbalance, Gm square-law term and quad leak at tt, and they leave out the quad's own IM2 and the switches' capacitive LO feedthrough (`doc/notes/model.md`). The stages of the model are memoryless, so its IIP3 and compression point are first-order estimates. A two-tone run of the whole chain at 7128 and 7138 MHz gives an IIP3 of −14.98 dBm at tt, 2.6 dB below the model's, and that run is made by `make twotone` outside sign-off at tt only (`doc/twotone.md`).
+The mixer noise is an estimate, as described above. The model's IIP2 and LO feedthrough come from the `model_mismatch` bench, which fits each mismatch sample's balun imbalance, Gm square-law term and quad leak at tt, and they leave out the quad's own IM2 and the switches' capacitive LO feedthrough (`doc/notes/model.md`). The stages of the model are memoryless, so its IIP3 and compression point are first-order estimates, and the IIP3 to design with is the two-tone figure under Linearity.
+
+The bias cell holds the LNA stages' and the Gm pair's currents on curves that rise with temperature, so the supply current moves with the corner (10.0 mW at ss_cold to 14.9 mW at ff_cold in the `supply` bench). The reference current must still be the 50 µA that every figure here assumes.
 
 ## Regenerating
 
-`make datasheet` builds the netlists and layouts, runs `signoff run -j $(SIGNOFF_JOBS) signoff/lofem.toml` (2 by default), then the datasheet configuration with `signoff sim -j $(DATASHEET_JOBS) datasheet/lofem_datasheet.toml conv_sweep compress_sweep ports_op --out build/datasheet/sweeps`, and finally `datasheet/table.py` and `datasheet/plots.py`, and renders the two layouts. It needs matplotlib besides the tools of `make test`. The tables and plots above come from `make datasheet SIGNOFF_JOBS=3 DATASHEET_JOBS=5` at commit aa29949, which took 42 min on a machine of 8 cores. The signoff run gets fewer jobs than the sweeps because the `model` and `model_mismatch` benches each run two ngspice decks at once. The scripts stop with an error when a run folder, a curve file or any point of a sweep is missing, and `datasheet/table.py` also stops when an input of the signoff run has changed since the run.
+`make datasheet` builds the netlists and layouts, runs `signoff run -j $(SIGNOFF_JOBS) signoff/lofem.toml` (2 by default), then the datasheet configuration with `signoff sim -j $(DATASHEET_JOBS) datasheet/lofem_datasheet.toml conv_sweep compress_sweep ports_op --out build/datasheet/sweeps`, and finally `datasheet/table.py` and `datasheet/plots.py`, and renders the two layouts. It needs matplotlib besides the tools of `make test`. The tables and plots above come from `make datasheet SIGNOFF_JOBS=3 DATASHEET_JOBS=3`, run beside `make twotone` and `make crossings` on a machine of 8 cores, and each generated section names its commit. The `model` and `model_mismatch` benches each run two ngspice decks at once, so the signoff run takes more cores than its job count. The scripts stop with an error when a run folder, a curve file or any point of a sweep is missing, and `datasheet/table.py` also stops when an input of the signoff run has changed since the run, or when `doc/twotone.csv` from `make twotone` is missing.

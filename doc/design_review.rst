@@ -219,3 +219,49 @@ Once every row of the specification was built, the chain was measured on a fresh
      - ``lna_noise``: 5.10 dB at ss_hot, 4.42 dB at tt; ``sparam``: S11 −10.03 dB worst; ``bias_op``: branch error 9.13 % worst (ff_cold); listed in ``signoff/pending``
 
 D3. The bias cell draws 0.35 mA at tt with the 50 µA reference, against the specification's 0.3 mA for bias (``supply`` and ``bias_op`` at 3ffff98). The ``vbcg`` feed (35 µA) was added for the balun's gain mismatch, and the LNA's tracking diode (20 µA) and the Widlar legs (4 µA) for the noise figure and the compression. The whole chain draws 11.29 mA against the 11.1 mA of the budget.
+
+The bias changes of this round (the LNA's tracking current, ML1's replica under MRC1, the Widlar source for the Gm pair), R4 in the balun and the four-finger switches were then read by a reviewer with no part in them, by hand arithmetic and runs on copies of the decks that signoff wrote at 3ffff98 (operating points at the seven corners, a 30-seed mismatch operating point at tt, ``bias_op``, ``sparam``, ``lna_noise``, ``compress`` and a nominal ``balun_ac`` at the crossings). Those copies are not in the project. No transient was run at ss_hot, so the LO swing and the switches' on-resistance there were not reviewed. No start-up fault or second operating point was found, since every new leg hangs on the reference. The findings below are not fixed yet, and each is listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - failing case
+     - severity
+     - proposed fix
+     - covered by
+   * - R33
+     - The bias cell draws 351 µA at tt with the reference (367 µA at ff_cold) against 0.3 mA. This round added 24 µA, and MNGS throws 9.4 µA of MP7's current away.
+     - breaks a budget
+     - Run MNTR and MPTR at a quarter unit (about 15 µA saved), and shrink or drop the subtraction.
+     - ``supply``, ``bias_op``
+   * - R34
+     - MRC1's drain is on vb1, below c1, so no size of MRC1 puts MR1's drain at c1. MRC1 runs in triode at tt and ff_cold, ``bias_op`` prints a gap of −117 to −213 mV, and ML1 draws 3.20 mA at tt (3.25 to 3.51 mA from 1.08 to 1.32 V at ss_hot).
+     - breaks a budget (ML1 7 % over its line at tt)
+     - Give MRC1 a drain node above c1, or at least size MR1 to the measured ratio, and judge the gap as a figure.
+     - ``bias_op``, ``sparam``, ``supply``
+   * - R35
+     - ML1's current has σ 7.4 % over 30 seeds at tt, most of it from MR1 (0.49 µm²), and no LNA row takes mismatch samples. At ss_hot_bcs S11 is −9.73 dB, and a +3σ sample is estimated near −9.1 dB.
+     - costs margin
+     - More replica area, and 16-sample ``sparam`` and ``lna_noise`` runs at ss_hot and ss_hot_bcs.
+     - ``sparam``, ``lna_noise``, crossings
+   * - R36
+     - The Gm current has σ 9.1 % over 30 seeds, most of it from the 0.13 µm² replica MRGM, which is about 0.42 dB of conversion-gain σ. At ss_hot_bcs cg_7920 is 18.03 dB nominal, so an estimated tail of samples falls near the 16 dB limit, and no gain row takes mismatch samples.
+     - may block cg_7920 at a crossing for a tail of samples (estimate)
+     - More area on MRGM and MRSW, paid for from R33, and no subtraction after the Widlar.
+     - a 16-sample ``conv_7920`` at ss_hot and ss_hot_bcs
+   * - R37
+     - ``bias_branch_error`` reads 9.13 % at ff_cold and 9.65 % at ff_cold_wcs against 10 %, because the tracking currents follow the rppd sheet while ``bias_op`` gives their design value a temperature term only. MP8 sits at its saturation edge at ss_cold.
+     - costs margin
+     - Check MP1 to MP3 against MPTR's measured current, give the tracking law the rppd corner, and give MP8 more VSD.
+     - ``bias_op``, crossings
+   * - R38
+     - MNTR leaves saturation at ss_hot and 1.08 V (VDS 0.184 V against 0.202 V).
+     - costs margin (small)
+     - A wider MPTR, or less drop on RTR.
+     - ``bias_op`` could print it
+   * - R39
+     - The nominal balun phase at 8 GHz is 3.68° at ss_hot_bcs, and with the spread of 16 samples it is estimated near 4.4° against 5°.
+     - costs margin
+     - A 16-sample ``balun_ac`` at ss_hot_bcs, and a lag element that tracks M4's Cgd if it comes out near the limit.
+     - crossings

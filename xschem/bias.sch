@@ -119,7 +119,7 @@ C {lab_pin.sym} 20 270 0 0 {name=l68 lab=r1_mid}
 C {lab_pin.sym} -20 300 0 0 {name=l69 lab=vb1}
 C {lab_pin.sym} 20 330 0 0 {name=l70 lab=vss}
 C {lab_pin.sym} 20 300 0 0 {name=l71 lab=vss}
-T {ML1 copy, 1:137 of 520u, 3.15 mA at tt with its drain under MRC1} 40 280 0 0 0 0.2 0.2 {}
+T {ML1 copy, 1:137 of 520u, 3.20 mA at tt from the tracking unit, drain under MRC1} 40 280 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=MR2 l=0.13u w=0.49u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 170 0 0 {name=l72 lab=vb2}
 C {lab_pin.sym} 180 200 0 0 {name=l73 lab=vb2}

@@ -50,9 +50,9 @@ Since the specification was first built, four changes closed the balun row and w
 
 On their own, the drawn blocks pass DRC with zero errors and match LVS (`signoff run signoff/balun.toml` and `signoff run signoff/mixer.toml`). The balun's configuration gives the chain's balun figures, since both load it with the extracted mixer.
 
-The crossing corners (fast MOS hot at low supply, and slow or fast MOS against the opposite passives) are run outside CI by `make crossings`, which writes `doc/crossings.md`. The chain's two-tone IIP3 (7128 and 7138 MHz at three levels a tone) is run outside CI by `make twotone` at tt and ss_cold, and `doc/twotone.md` gives it beside the model's. The two-tone IIP3 is −16.25 dBm at tt and −17.64 dBm at ss_cold, 3.0 and 5.6 dB below the model's, and the datasheet quotes it as the IP's IIP3. The model's IIP3 in the table is the specification's stretch row, which the model meets, while the chain's own two-tone figure stays below its −15 dBm.
+The crossing corners (fast MOS hot at low supply, and slow or fast MOS against the opposite passives) are run outside CI by `make crossings`, which writes `doc/crossings.md`. The chain's two-tone IIP3 (7128 and 7138 MHz at three levels a tone) is run outside CI by `make twotone` at tt and ss_cold, and `doc/twotone.md` gives it beside the model's. The two-tone IIP3 of the chain, with the balun and mixer extracted, is −16.25 dBm at tt and −17.64 dBm at ss_cold (`make twotone` at 9880481, whose circuit is that of 3ffff98), 3.0 and 5.6 dB below the model's, and the datasheet quotes it as the IP's IIP3. The model's IIP3 in the table is the specification's stretch row, which the model meets, while the chain's own two-tone figure stays below its −15 dBm.
 
-The supply bench gives each block's current at tt against the budget of the specification (`signoff sim signoff/lofem.toml supply --corner tt` at commit 3ffff98):
+The supply bench gives each block's current at tt against the budget of the specification, with the balun and mixer extracted (`signoff sim signoff/lofem.toml supply bias_op --corner tt` at commit 3ffff98). `supply` gives the bias cell's own 0.30 mA, and `bias_op` adds the 50 µA reference to it:
 
 | block | LNA | balun | mixer | CMFB | IF buffer | bias, with the 50 µA reference |
 |---|---|---|---|---|---|---|

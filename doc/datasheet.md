@@ -210,7 +210,7 @@ The LNA noise figure misses its limit at ss_hot, by about 0.1 dB at 8 GHz, and s
 
 The mixer noise is an estimate, as described above. The model's IIP2 and LO feedthrough come from the `model_mismatch` bench, which fits each mismatch sample's balun imbalance, Gm square-law term and quad leak at tt, and they leave out the quad's own IM2 and the switches' capacitive LO feedthrough (`doc/notes/model.md`). The stages of the model are memoryless, so its IIP3 and compression point are first-order estimates, and the IIP3 to design with is the two-tone figure under Linearity.
 
-The bias cell holds the LNA stages' and the Gm pair's currents on curves that rise with temperature, so the supply current moves with the corner (10.0 mW at ss_cold to 14.9 mW at ff_cold in the `supply` bench). The reference current must still be the 50 µA that every figure here assumes.
+The bias cell holds the LNA stages' and the Gm pair's currents on curves that rise with temperature, so the supply current moves with the corner (10.0 mW at ss_cold to 14.9 mW at ff_cold, extracted balun and mixer, from `signoff sim signoff/lofem.toml supply --corner tt,ss_cold,ss_hot,ff_cold` at 3ffff98). The reference current must still be the 50 µA that every figure here assumes.
 
 ## Regenerating
 

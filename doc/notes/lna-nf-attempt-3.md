@@ -27,3 +27,5 @@ Command, at e3e5414 after `make netlists lvs-netlists layouts`:
     signoff sim signoff/lofem.toml conv_7920 compress --corner ss_cold,ss_hot -j 2 --out build/sim/base_conv
 
 A bounded random search then (fixed seed, 250 steps over the five coils, R2, MC1, ML2, ML3 and C4, at ML1 600 µm) found no point better than this one. ML1 was not narrowed with the match re-sized in that search.
+
+Netlists: the LNA and bias are schematics in every run above, and the balun and mixer are extracted (they load `d2` in `lna_noise` and `sparam`, and carry the signal in the conversion, compression and model benches). Model rows are model figures.

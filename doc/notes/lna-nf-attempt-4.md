@@ -33,3 +33,5 @@ Command:
 
     signoff sim signoff/lofem.toml lna_noise sparam bias_op --corner tt,ss_cold,ss_hot,ff_cold -j 2 --out build/sim/a4
     signoff sim signoff/lofem.toml supply conv_7920 compress --corner tt,ss_cold,ss_hot,ff_cold -j 2 --out build/sim/a4b
+
+Netlists: the LNA and bias are schematics in every run above, and the balun and mixer are extracted (they load `d2` in `lna_noise` and `sparam`, and carry the signal in the conversion, compression and model benches). Model rows are model figures.

@@ -44,3 +44,5 @@ Every search ran on the `lna_noise` and `sparam` decks that `signoff sim` wrote 
 | coordinate descent at 520 µm over ML3, ML2 (with MR2 scaled), LL2, R2, C4, LL1 and the input coils (12% then 5%) | 39 | 5.27 dB | −10.0 dB | ML3 37.8 µm, 0.004 dB, not taken |
 
 At 420 µm the gate capacitance is too small for a −10 dB match from 3.1 to 8 GHz with Lg, L1 and Ls alone, and at 600 µm the best point found was 5.45 dB. Between them the optimum is broad, 5.28 to 5.30 dB. At 520 µm the worst NF is set at both band edges at once, so any move that helps one edge costs the other or leaves the gain window.
+
+Netlists: the LNA and bias are schematics in every run above, and the balun and mixer are extracted (they load `d2` in `lna_noise` and `sparam`, and carry the signal in the conversion, compression and model benches). Model rows are model figures.

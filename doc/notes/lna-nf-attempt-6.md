@@ -21,3 +21,5 @@ A wider MC1 helps at 5.5 GHz but loses at 8 GHz. At 80 µm and 3 mA, MC1 is in s
 Finger width, on the attempt-5 design with ML3 at 37.8 µm (5.27 dB at ss_hot), moves the worst NF at ss_hot by less than 0.04 dB. With ML1 at 10 µm fingers it reads 5.27 dB and at 2.5 µm 5.31 dB. With MC1 at 10 µm fingers it reads 5.26 dB, with S11 at −9.9 dB, and at 2.5 µm 5.29 dB. The junction perimeter at `c1` is too small a part of its capacitance to matter.
 
 The figures were made by a scratch script that writes the changed decks and runs ngspice on them with the kit's start-up file. It isn't part of the project.
+
+Netlists: the LNA and bias are schematics in every run above, and the balun and mixer are extracted (they load `d2` in `lna_noise` and `sparam`, and carry the signal in the conversion, compression and model benches). Model rows are model figures.

@@ -18,3 +18,5 @@ Where it lives: not committed, because it leaves the gain window that `compressi
 The `compress` deck of attempt 5 at ss_cold, with the same lines changed and its usual post-processing (`python3 -m lofem.compression compress_m45.txt:-45 compress_m25.txt:-25 --rf 7128e6 --lo 7392e6`), gives a compression of 1.13 dB (25.13 dB at −45 dBm, 24.00 dB at −25 dBm), so `compression` would fail at ss_cold. Even 1.25 dB more gain at ss_cold and 1.1 dB more at ss_hot brings the worst NF at ss_hot only to 5.13 dB, still above the limit. At 3.1 GHz it falls below 5 dB, because the follower, ML2 and the balun weigh most there. At 8 GHz stage 1's own noise is left, so more gain after it helps little.
 
 The figures were made by the same scratch script as attempt 6, which isn't part of the project.
+
+Netlists: the LNA and bias are schematics in every run above, and the balun and mixer are extracted (they load `d2` in `lna_noise` and `sparam`, and carry the signal in the conversion, compression and model benches). Model rows are model figures.

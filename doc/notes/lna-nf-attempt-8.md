@@ -73,3 +73,5 @@ For scale, with the plain mirror of attempt 5 and MR1 narrowed (ML1's current ra
 | vb1, vb2 and vbsf, RTR 30.5 µm, ML1 3.31 mA at tt, past its 10% window | 5.04 dB | 0.90 dB |
 
 Each was run with `signoff sim signoff/lofem.toml lna_noise compress conv_7920 --corner ss_cold,ss_hot -j 3` (the first at all four corners, the last with `sparam` in place of `conv_7920` and tt added) and was not committed. Even at the top of ML1's window at tt the tracking leaves the row 0.04 dB short.
+
+Netlists: the LNA and bias are schematics in every run above, and the balun and mixer are extracted (they load `d2` in `lna_noise` and `sparam`, and carry the signal in the conversion, compression and model benches). Model rows are model figures.

@@ -1,5 +1,7 @@
 # LNA noise figure at ss_hot
 
+The noise figure here is the specification's schematic `.noise` of the LNA, with the extracted balun and mixer as its load, as `signoff/lofem.toml` runs it. Every other figure below is from the same netlists, and model rows are model figures.
+
 This row is still open. On the present design (commit 407119b, attempt 8), `lna_noise` gives 5.10 dB at ss_hot and 8 GHz against the specification's 5 dB, and 4.98 dB at 3.1 GHz. The other corners pass, with 4.42 dB at tt, 3.96 dB at ss_cold and 3.78 dB at ff_cold. Attempt 5 (commit 8bb4380) gave 5.28 dB there. The limit stays at 5 dB.
 
 The present LNA has ML1 at 520 µm, re-matched with Lg 1.1 nH, L1 4.79 nH and Ls 0.81 nH, and biased from a replica MR1 that sits under a copy of MC1 with its gate on vdd. Since attempt 8 the replicas of ML1, ML2 and the follower are fed from a degenerated copy of the reference diode, whose current rises with temperature. ML1 carries 3.25 mA at ss_hot, 3.20 mA at tt and 2.49 mA at ss_cold. The note on LNA noise and input match gives its stage-by-stage noise factor at 3.1, 5.5 and 8 GHz.

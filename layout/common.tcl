@@ -37,3 +37,78 @@ proc pin {name index layer x1 y1 x2 y2} {
     label $name c $layer
     port make $index
 }
+
+# A via of 0.2 um, with pads that reach lower and upper from its centre.
+proc via {level x y {lower 0.2} {upper 0.2}} {
+    set above [expr {$level + 1}]
+    rect metal$level [expr {$x - $lower}] [expr {$y - $lower}] [expr {$x + $lower}] [expr {$y + $lower}]
+    rect metal$above [expr {$x - $upper}] [expr {$y - $upper}] [expr {$x + $upper}] [expr {$y + $upper}]
+    rect via$level [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# padded vias from metal lo up to metal hi at one point
+proc via_column {x y lo hi} {
+    for {set level $lo} {$level < $hi} {incr level} {
+        via $level $x $y
+    }
+}
+
+# Resistors lie on their side. Rotation keeps the lower left corner of the instance.
+proc place_flat {name cell x y args} {
+    place_corner $cell $name $x $y {*}$args
+    select cell $name
+    rotate 90
+    select clear
+}
+
+# Substrate or n-well tap strip on Metal1, centred on y
+proc tap {kind x1 x2 y} {
+    if {$kind eq "p"} {
+        set diffusion psubdiff
+        set contact psubdiffcont
+    } else {
+        set diffusion nsubdiff
+        set contact nsubdiffcont
+    }
+    rect $diffusion $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
+    rect $contact [expr {$x1 + 0.07}] [expr {$y - 0.08}] [expr {$x2 - 0.07}] [expr {$y + 0.08}]
+    rect metal1 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
+}
+
+# Metal3 buses, keyed by net and level, each with the span it must cover
+set buses [dict create]
+
+proc bus {net y x1 x2} {
+    global buses
+    dict set buses "$net $y" [list $x1 $x2]
+}
+
+# Join every bus of a net with a vertical strap at x, widening each bus to reach it. The strap
+# runs on to reach, where given.
+proc strap {net layer x {reach {}}} {
+    global buses
+    set levels $reach
+    dict for {key span} $buses {
+        lassign $key name y
+        if {$name ne $net} {
+            continue
+        }
+        lassign $span x1 x2
+        dict set buses $key [list [expr {min($x1, $x - 0.3)}] [expr {max($x2, $x + 0.3)}]]
+        via_column $x $y 3 $layer
+        lappend levels $y
+    }
+    set low [tcl::mathfunc::min {*}$levels]
+    set high [tcl::mathfunc::max {*}$levels]
+    rect metal$layer [expr {$x - 0.3}] [expr {$low - 0.3}] [expr {$x + 0.3}] [expr {$high + 0.3}]
+}
+
+# Paint every Metal3 bus once its span is final
+proc paint_buses {} {
+    global buses
+    dict for {key span} $buses {
+        lassign $key net y
+        lassign $span x1 x2
+        rect metal3 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
+    }
+}

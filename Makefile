@@ -15,7 +15,7 @@ DATASHEET_JOBS ?= 3
 # the model bench runs two ngspice decks at once, so the signoff run takes fewer cores than the sweeps
 SIGNOFF_JOBS ?= 2
 
-.PHONY: all netlists lvs-netlists layouts chain test pytest signoff crossings twotone datasheet clean
+.PHONY: all netlists lvs-netlists layouts symbols chain test pytest signoff crossings twotone datasheet clean
 
 all: chain
 
@@ -43,6 +43,10 @@ build/layout/%.gds: layout/%.tcl layout/common.tcl $(wildcard layout/*.py)
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 < /dev/null || { tail -20 build/layout/$*.log; exit 1; }
 	@test -s $@ || { echo "layout $< wrote no $@"; tail -20 build/layout/$*.log; exit 1; }
 	@if [ -f layout/finish_gds.py ]; then python3 layout/finish_gds.py $@; fi
+
+# the leaf and IP symbols, committed; tests/test_symbols.py checks that they are current
+symbols:
+	python3 xschem/symbols.py
 
 chain: netlists lvs-netlists layouts
 	signoff sim signoff/lofem.toml conv_7128 --corner tt

@@ -72,7 +72,7 @@ set cap_y 18.6
 set cap_u 1.5
 set stack_u 17.0
 
-# geometry of the generated devices, from their bounding box
+# stripe pitches of the generated devices
 set pitch_follower 0.51
 set pitch_source 0.88
 set pitch_resistor 0.98
@@ -101,11 +101,9 @@ proc half {side} {
     # outp strip over the follower's own n-well tap
     set tap_y [expr {[lindex $outp_strip 0] + 0.5}]
     mrect metal1 $side 2.5 [lindex $outp_strip 0] [expr {$follower_u + 4.8}] [lindex $outp_strip 1]
-    if {$side > 0} {
-        tap n [mx $side [expr {$follower_u + 0.4}]] [mx $side [expr {$follower_u + 4.6}]] $tap_y
-    } else {
-        tap n [mx $side [expr {$follower_u + 4.6}]] [mx $side [expr {$follower_u + 0.4}]] $tap_y
-    }
+    set x1 [mx $side [expr {$follower_u + 0.4}]]
+    set x2 [mx $side [expr {$follower_u + 4.6}]]
+    tap n [expr {min($x1, $x2)}] [expr {max($x1, $x2)}] $tap_y
     mrect nwell $side $follower_u [expr {$tap_y - 0.55}] [expr {$follower_u + 5.0}] [expr {$follower_y + 5.62}]
 
     # Follower MF: outp on the even stripes, vss on the odd ones, gate contacts above

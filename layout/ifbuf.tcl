@@ -6,26 +6,6 @@ load ifbuf_draw -silent
 
 source layout/common.tcl
 
-# A via of 0.2 um, with pads that reach lower and upper from its centre
-proc via {level x y {lower 0.2} {upper 0.2}} {
-    set above [expr {$level + 1}]
-    rect metal$level [expr {$x - $lower}] [expr {$y - $lower}] [expr {$x + $lower}] [expr {$y + $lower}]
-    rect metal$above [expr {$x - $upper}] [expr {$y - $upper}] [expr {$x + $upper}] [expr {$y + $upper}]
-    rect via$level [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
-proc tap {kind x1 x2 y} {
-    if {$kind eq "p"} {
-        set diffusion psubdiff
-        set contact psubdiffcont
-    } else {
-        set diffusion nsubdiff
-        set contact nsubdiffcont
-    }
-    rect $diffusion $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
-    rect $contact [expr {$x1 + 0.07}] [expr {$y - 0.08}] [expr {$x2 - 0.07}] [expr {$y + 0.08}]
-}
-
 # Each half is drawn in u, the distance from the axis: the p side to the left (side -1),
 # the n side to the right (side 1).
 set axis 29.0

@@ -5,6 +5,7 @@
 
 vsupply vdd 0 {vdd}
 iref vdd ref 50u
+vlna vdd vdd_lna 0
 
 * port 1 on the RF pin with its pad estimate
 vport1 drive1 0 dc 0 ac 1
@@ -15,24 +16,28 @@ cpad rf_in 0 50f
 * It is open for the S11 run, so S11 sees the balun as the only load.
 vport2 drive2 0 dc 0 ac 0
 rport2 drive2 port2 1e12
-cblock port2 xdut.xcore.d2 1
+cblock port2 xdut.d2 1
 
 * LO pins at their DC bias through 50 ohm, no LO drive
 xlo lo_p lo_n losource dbm=-400
 xload if_p if_n ifload
-xdut vdd 0 ref rf_in lo_p lo_n if_p if_n lofem
+* the core with the LNA on a supply of its own, so that its current can be split
+xdut vdd_lna vdd vdd vdd vdd vdd 0 ref rf_in lo_p lo_n if_p if_n pgate pgate vblo vblo vblo lofem_core
 
 .control
 set num_threads=1
-save v(rf_in) v(port2) v(xdut.xcore.d2) v(xdut.xcore.xlna.c1) v(xdut.xcore.xbias.r1_mid) @n.xdut.xcore.xlna.xml1.nsg13_lv_nmos[ids] @n.xdut.xcore.xlna.xml3.nsg13_lv_nmos[ids] @n.xdut.xcore.xlna.xml2.nsg13_lv_nmos[ids]
+save v(rf_in) v(port2) v(xdut.d2) v(xdut.xlna.c1) v(xdut.xbias.r1_mid) i(vlna) i(l.xdut.xls.lcore) i(l.xdut.xll2.lcore)
 
 * ML1 drain level under its cascode, its replica's drain, and the stage currents
+* The currents are read from the coils, because an extracted LNA has no device names
+* to probe. ML1 returns through Ls and ML2 draws through LL2, and the follower takes
+* the rest of the LNA's supply.
 op
-let lna_c1_v = v(xdut.xcore.xlna.c1)
-let bias_r1_mid_v = v(xdut.xcore.xbias.r1_mid)
-let lna_ml1_ma = @n.xdut.xcore.xlna.xml1.nsg13_lv_nmos[ids]*1e3
-let lna_ml3_ma = @n.xdut.xcore.xlna.xml3.nsg13_lv_nmos[ids]*1e3
-let lna_ml2_ma = @n.xdut.xcore.xlna.xml2.nsg13_lv_nmos[ids]*1e3
+let lna_c1_v = v(xdut.xlna.c1)
+let bias_r1_mid_v = v(xdut.xbias.r1_mid)
+let lna_ml1_ma = i(l.xdut.xls.lcore)*1e3
+let lna_ml2_ma = -i(l.xdut.xll2.lcore)*1e3
+let lna_ml3_ma = i(vlna)*1e3 - lna_ml1_ma - lna_ml2_ma
 print lna_c1_v bias_r1_mid_v lna_ml1_ma lna_ml3_ma lna_ml2_ma
 
 * 50 MHz grid, so 3.1, 5.5 and 8 GHz are points 52, 100 and 150
@@ -64,7 +69,7 @@ let s11_8000_db = s11_db[150]
 print s11_max_db s11_3100_db s11_5500_db s11_8000_db
 
 * voltage gain from the pin to d2, interpolated between 50 MHz points
-let gain_db = db(v(xdut.xcore.d2)/v(rf_in))
+let gain_db = db(v(xdut.d2)/v(rf_in))
 let lna_gain_3100_db = gain_db[52]
 let lna_gain_7128_db = gain_db[132] + 0.56*(gain_db[133] - gain_db[132])
 let lna_gain_7920_db = gain_db[148] + 0.4*(gain_db[149] - gain_db[148])

@@ -1,0 +1,213 @@
+"""Noise contributions of the LNA's stages from the noise plot of the lna_noise bench.
+
+The bench writes every vector of its noise plot to an ASCII raw file. The LNA's devices are
+found by the nets at their terminals in the netlist of the run, so a schematic LNA and an
+extracted one, whose fingers are numbered devices of their own, are counted alike. Each
+stage's term is its output noise power over the source's, so the terms add up to F - 1.
+"""
+
+import argparse
+import math
+import os
+import sys
+
+import numpy as np
+
+BOLTZMANN = 1.380649e-23
+SOURCE_KELVIN = 290.0
+SOURCE_OHMS = 50.0
+POINTS_HZ = (3.1e9, 5.5e9, 8.0e9)
+LNA = "xdut.xcore.xlna"
+
+# LNA devices by model, gate and channel nets (MOS) or by their two ends (rppd)
+MOS_ROLES = (
+    ("lna_ml1", "g1", {"c1", "src"}),
+    ("lna_mc1", "vdd", {"d1", "c1"}),
+    ("lna_ml3", "d1", {"vdd", "s3"}),
+    ("lna_ms3", "vbsf", {"s3", "vss"}),
+    ("lna_ml2", "g2", {"d2", "vss"}),
+)
+RESISTOR_ROLES = (
+    ("lna_r1", {"vb1", "g1"}),
+    ("lna_r2", {"d1", "vdd"}),
+    ("lna_r3", {"vb2", "g2"}),
+)
+
+# devices outside the LNA, named as in their schematics
+OTHERS = {
+    "bias_mr1": ["onoise_n.xdut.xcore.xbias.xmr1.nsg13_lv_nmos"],
+    "bias_mr2": ["onoise_n.xdut.xcore.xbias.xmr2.nsg13_lv_nmos"],
+    "bias_mr3": ["onoise_n.xdut.xcore.xbias.xmr3.nsg13_lv_nmos"],
+    "bias_mp1": ["onoise_n.xdut.xcore.xbias.xmp1.nsg13_lv_pmos"],
+    "bias_mp2": ["onoise_n.xdut.xcore.xbias.xmp2.nsg13_lv_pmos"],
+    "bias_mp3": ["onoise_n.xdut.xcore.xbias.xmp3.nsg13_lv_pmos"],
+}
+for coil in ("lg", "l1", "ls", "ll1", "ll2"):
+    OTHERS[f"coil_{coil}"] = [f"onoise_r.xdut.xcore.x{coil}.rser", f"onoise_r.xdut.xcore.x{coil}.rpar"]
+
+CONTRIBUTORS = ("lna_ml1", "lna_mc1", "lna_ml3", "lna_ms3", "lna_ml2", "lna_r1", "lna_r2", "lna_r3",
+                "bias_mr1", "bias_mr2", "bias_mr3", "bias_mp1", "bias_mp2", "bias_mp3",
+                "coil_lg", "coil_l1", "coil_ls", "coil_ll1", "coil_ll2")
+
+STAGES = (
+    ("input", ("coil_lg", "coil_l1", "coil_ls")),
+    ("stage1", ("lna_ml1", "lna_mc1", "lna_r1", "lna_r2", "coil_ll1", "bias_mr1", "bias_mp1")),
+    ("follower", ("lna_ml3", "lna_ms3", "bias_mr3", "bias_mp3")),
+    ("stage2", ("lna_ml2", "lna_r3", "coil_ll2", "bias_mr2", "bias_mp2")),
+)
+
+
+class NoiseError(Exception):
+    """The record or the netlist can't give the contributions."""
+
+
+def read_raw(path):
+    """Return {vector name: values} from an ASCII raw file of one real plot."""
+    if not os.path.isfile(path):
+        raise NoiseError(f"{path}: no such record")
+    with open(path) as handle:
+        lines = handle.read().split("\n")
+    names = []
+    count = points = None
+    for number, line in enumerate(lines):
+        key, _, value = line.partition(":")
+        if key == "Flags" and "complex" in value:
+            raise NoiseError(f"{path}: complex plot")
+        if key == "No. Variables":
+            count = int(value)
+        elif key == "No. Points":
+            points = int(value)
+        elif key == "Variables":
+            names = [lines[number + 1 + index].split("\t")[2] for index in range(count)]
+        elif key == "Values":
+            fields = " ".join(lines[number + 1:]).split()
+            break
+    else:
+        raise NoiseError(f"{path}: no values")
+    if len(fields) != points * (count + 1):
+        raise NoiseError(f"{path}: expected {points} points of {count} vectors, found {len(fields)} numbers")
+    table = np.array(fields, dtype=float).reshape(points, count + 1)[:, 1:]
+    vectors = {}
+    for index, name in enumerate(names):
+        vectors.setdefault(name, table[:, index])
+    return vectors
+
+
+def subcircuit_devices(path, name):
+    """Return (instance, nets, model) of every X line of one subcircuit in a SPICE netlist."""
+    if not os.path.isfile(path):
+        raise NoiseError(f"{path}: no such netlist")
+    statements = []
+    with open(path) as handle:
+        for line in handle:
+            line = line.strip()
+            if line.startswith("+") and statements:
+                statements[-1] += " " + line[1:]
+            elif line and not line.startswith("*"):
+                statements.append(line)
+    devices = []
+    inside = False
+    for statement in statements:
+        words = statement.lower().split()
+        if words[0] == ".subckt":
+            inside = words[1] == name
+        elif words[0] == ".ends":
+            inside = False
+        elif inside and words[0].startswith("x"):
+            terminals = [word for word in words[1:] if "=" not in word]
+            devices.append((words[0], terminals[:-1], terminals[-1]))
+    if not devices:
+        raise NoiseError(f"{path}: no subcircuit {name}")
+    return devices
+
+
+def lna_vectors(devices):
+    """Map each LNA role to the noise vectors of its devices."""
+    roles = {role: [] for role, *_ in MOS_ROLES + RESISTOR_ROLES}
+    for instance, nets, model in devices:
+        if model == "sg13_lv_nmos" and len(nets) == 4:
+            drain, gate, source, _ = nets
+            for role, gate_net, channel in MOS_ROLES:
+                if gate == gate_net and {drain, source} == channel:
+                    roles[role].append(f"onoise_n.{LNA}.{instance}.nsg13_lv_nmos")
+        elif model == "rppd" and len(nets) == 3:
+            for role, ends in RESISTOR_ROLES:
+                if set(nets[:2]) == ends:
+                    roles[role].append(f"onoise_n.{LNA}.{instance}.nr1")
+    missing = [role for role, vectors in roles.items() if not vectors]
+    if missing:
+        raise NoiseError(f"no LNA device found for {', '.join(missing)}")
+    return roles
+
+
+def contributions(vectors, devices):
+    """Figures of the stage terms at the three points and the contributors' shares at 8 GHz."""
+    for name in ("frequency", "inoise_spectrum", "onoise_spectrum"):
+        if name not in vectors:
+            raise NoiseError(f"no vector {name}")
+    frequency = vectors["frequency"]
+    points = []
+    for hertz in POINTS_HZ:
+        index = int(np.argmin(abs(frequency - hertz)))
+        if abs(frequency[index] - hertz) > 1e-6 * hertz:
+            raise NoiseError(f"no point at {hertz:.4g} Hz")
+        points.append(index)
+
+    sources = {**lna_vectors(devices), **OTHERS}
+    power = {}
+    for name in CONTRIBUTORS:
+        absent = [vector for vector in sources[name] if vector not in vectors]
+        if absent:
+            raise NoiseError(f"no vector {absent[0]}")
+        power[name] = sum(vectors[vector] ** 2 for vector in sources[name])
+
+    source_density = 4 * BOLTZMANN * SOURCE_KELVIN * SOURCE_OHMS
+    inoise = vectors["inoise_spectrum"] ** 2
+    onoise = vectors["onoise_spectrum"] ** 2
+    noise_factor = 1 + inoise / source_density
+    source_out = source_density * onoise / inoise
+    total_out = onoise + source_out
+
+    figures = {}
+    terms = {stage: sum(power[name] for name in names) / source_out for stage, names in STAGES}
+    terms["balun_rest"] = noise_factor - 1 - sum(terms.values())
+    for hertz, index in zip(POINTS_HZ, points):
+        for stage, term in terms.items():
+            figures[f"friis_{hertz / 1e6:.0f}_{stage}"] = term[index]
+
+    top = points[-1]
+    shares = {name: 100 * power[name][top] / total_out[top] for name in CONTRIBUTORS}
+    source_pct = 100 * source_out[top] / total_out[top]
+    figures["noise_8000_rest_pct"] = 100 - source_pct - sum(shares.values())
+    for name in CONTRIBUTORS:
+        figures[f"share_{name}"] = shares[name]
+    ranked = sorted(CONTRIBUTORS, key=lambda name: -shares[name])
+    for rank, name in zip(("first", "second", "third"), ranked):
+        figures[f"noise_8000_{rank}_{name}_pct"] = shares[name]
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("record", help="ASCII raw file of the noise plot, relative to $SIGNOFF_DIR when that is set")
+    parser.add_argument("--netlist", default="cells.spice", help="netlist holding the lna subcircuit, relative likewise")
+    arguments = parser.parse_args(argv)
+
+    folder = os.environ.get("SIGNOFF_DIR", "")
+    try:
+        vectors = read_raw(os.path.join(folder, arguments.record))
+        devices = subcircuit_devices(os.path.join(folder, arguments.netlist), "lna")
+        figures = contributions(vectors, devices)
+    except NoiseError as error:
+        print(f"noise: refused: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"noise: refused: {name} is {value}", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

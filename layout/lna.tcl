@@ -136,7 +136,7 @@ rect metal2 1.0 19.4 1.4 20.7
 rect metal1 [expr {$gate_cut + 0.2}] [expr {$Yc + 2.64}] [stripe 120] [expr {$Yc + 3.5}]
 rect metal2 [expr {[stripe 105] - 0.1}] [expr {$Yc + 2.9}] [expr {[stripe 119] + 0.1}] [expr {$Yc + 6.3}]
 vias 1 [expr {[stripe 105] - 0.1}] [expr {$Yc + 2.9}] [expr {[stripe 119] + 0.1}] [expr {$Yc + 3.5}]
-set d1_x 69.5
+set d1_x 69.2
 rect metal3 [expr {[stripe 105] - 0.2}] [expr {$Yc + 0.55}] $d1_x [expr {$Yc + 2.5}]
 
 # Substrate tap along the top of the row, on to the vss rail
@@ -152,13 +152,13 @@ rect metal3 [expr {[stripe 105] - 0.1}] $vdd_y $vdd_x2 [expr {$vdd_y + 1.5}]
 vias 2 [expr {[stripe 105] - 0.1}] $vdd_y [expr {[stripe 119] + 0.1}] [expr {$Yc + 6.3}]
 
 # Second stage in the column right of C2
-# d1 down the column on Metal3 to R2 and the ML3 gate
-rect metal3 68.0 51.2 $d1_x [expr {$Yc + 2.5}]
+# d1 down the column on Metal3 to R2 and the ML3 gate, narrow since it carries no current
+rect metal3 68.6 51.2 $d1_x [expr {$Yc + 2.5}]
 
 # R2 from d1 to vdd
 place rppd r2 74.0 57.0 w 2 l 5.79 bar 0 guard 0
-rect metal2 68.5 59.95 74.93 60.32
-via 2 68.75 60.135 0.185 0.3
+rect metal2 68.7 59.95 74.93 60.32
+via 2 68.9 60.135 0.185 0.3
 rect metal3 73.5 50.0 74.5 54.05
 rect metal2 73.07 53.68 74.93 54.05
 vias 2 73.5 53.68 74.5 54.05
@@ -188,9 +188,9 @@ set ml3_mid [expr {$ml3_y - 0.095}]
 place sg13_lv_nmos ml3 $ml3_x $ml3_y w 4 l 0.13 nf 9 {*}$stage
 feet [expr {$ml3_x - 2.295}] $pitch 9 $ml3_mid 1
 rect metal1 [expr {$ml3_x - 2.3}] [expr {$ml3_y + 2.045}] [expr {$ml3_x + 2.3}] [expr {$ml3_y + 2.6}]
-rect metal2 68.0 [expr {$ml3_y + 2.2}] [expr {$ml3_x - 1.0}] [expr {$ml3_y + 2.6}]
+rect metal2 68.6 [expr {$ml3_y + 2.2}] [expr {$ml3_x - 1.0}] [expr {$ml3_y + 2.6}]
 vias 1 [expr {$ml3_x - 2.3}] [expr {$ml3_y + 2.2}] [expr {$ml3_x - 1.0}] [expr {$ml3_y + 2.6}]
-vias 2 68.0 [expr {$ml3_y + 2.2}] $d1_x [expr {$ml3_y + 2.6}]
+vias 2 68.6 [expr {$ml3_y + 2.2}] $d1_x [expr {$ml3_y + 2.6}]
 rect metal3 [expr {$ml3_x - 2.5}] [expr {$ml3_mid + 0.9}] $vdd_x2 [expr {$ml3_mid + 2.2}]
 rect metal3 72.5 [expr {$ml3_mid - 2.2}] [expr {$ml3_x + 2.5}] [expr {$ml3_mid - 0.9}]
 rect metal3 $vdd_x1 [expr {$ml3_mid + 0.9}] $vdd_x2 [expr {$vdd_y + 1.5}]

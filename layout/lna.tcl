@@ -151,8 +151,8 @@ set vdd_y [expr {$Yc + 5.5}]
 rect metal3 [expr {[stripe 105] - 0.1}] $vdd_y $vdd_x2 [expr {$vdd_y + 1.5}]
 vias 2 [expr {[stripe 105] - 0.1}] $vdd_y [expr {[stripe 119] + 0.1}] [expr {$Yc + 6.3}]
 
-# Second stage in the column right of C2
-# d1 down the column on Metal3 to R2 and the ML3 gate, narrow since it carries no current
+# Second stage, in the column right of C2. d1 comes down it on a narrow Metal3 line to R2 and
+# the ML3 gate, since no current flows there.
 rect metal3 68.6 51.2 $d1_x [expr {$Yc + 2.5}]
 
 # R2 from d1 to vdd
@@ -249,12 +249,15 @@ foreach y [list [expr {$Yc + 4.3}] [expr {$ml3_y - 2.8}] [expr {$ms3_y - 3.3}] [
     tower 1 3 $vss_x1 [expr {$y - 0.15}] $vss_x2 [expr {$y + 0.15}]
 }
 
-# one flat cell, ports on metal in the order of the schematic
+# One flat cell. The generator runs the top gate bars of ML1 and MC1 to the centre of their
+# shared stripe, which would short g1 to vdd, so 0.2 um of Metal1 is cut out there.
 flatten lna
 load lna
 box values [grid [expr {$gate_cut}]]um [grid [expr {$Yc + 2.55}]]um [grid [expr {$gate_cut + 0.2}]]um [grid [expr {$Yc + 2.9}]]um
 erase metal1
 select clear
+
+# ports on metal in the order of the schematic
 
 pin vdd 1 metal3 $vdd_x1 55.0 $vdd_x2 57.0
 pin vss 2 metal3 $vss_x1 30.0 $vss_x2 32.0

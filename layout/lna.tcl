@@ -6,14 +6,6 @@ load lna_draw -silent
 
 source layout/common.tcl
 
-# A via of 0.2 um at (x, y) with square pads on the metals below and above
-proc via {level x y {lower 0.2} {upper 0.2}} {
-    set above [expr {$level + 1}]
-    rect metal$level [expr {$x - $lower}] [expr {$y - $lower}] [expr {$x + $lower}] [expr {$y + $lower}]
-    rect metal$above [expr {$x - $upper}] [expr {$y - $upper}] [expr {$x + $upper}] [expr {$y + $upper}]
-    rect via$level [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
 # Vias of one level on a grid inside a rectangle that both metals already cover
 proc vias {level x1 y1 x2 y2 {pitch 0.5}} {
     set columns [expr {max(1, int(($x2 - $x1 - 0.3) / $pitch) + 1)}]
@@ -37,13 +29,6 @@ proc tower {lo hi x1 y1 x2 y2} {
     for {set level $lo} {$level < $hi} {incr level} {
         vias $level $x1 $y1 $x2 $y2
     }
-}
-
-# Substrate tap strip along x, with its Metal1
-proc tap {x1 x2 y} {
-    rect psubdiff $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
-    rect psubdiffcont [expr {$x1 + 0.07}] [expr {$y - 0.08}] [expr {$x2 - 0.07}] [expr {$y + 0.08}]
-    rect metal1 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
 }
 
 # Input stage row: ML1 and MC1 share one diffusion, centred at (Xc, Yc)
@@ -142,7 +127,7 @@ rect metal3 [expr {[stripe 105] - 0.2}] [expr {$Yc + 0.55}] $d1_x [expr {$Yc + 2
 # Substrate tap along the top of the row, on to the vss rail
 set vss_x1 84.0
 set vss_x2 86.5
-tap 2.5 $vss_x2 [expr {$Yc + 4.3}]
+tap p 2.5 $vss_x2 [expr {$Yc + 4.3}]
 
 # vdd from the MC1 gates over the tap to the rail
 set vdd_x1 80.5
@@ -194,7 +179,7 @@ vias 2 68.6 [expr {$ml3_y + 2.2}] $d1_x [expr {$ml3_y + 2.6}]
 rect metal3 [expr {$ml3_x - 2.5}] [expr {$ml3_mid + 0.9}] $vdd_x2 [expr {$ml3_mid + 2.2}]
 rect metal3 72.5 [expr {$ml3_mid - 2.2}] [expr {$ml3_x + 2.5}] [expr {$ml3_mid - 0.9}]
 rect metal3 $vdd_x1 [expr {$ml3_mid + 0.9}] $vdd_x2 [expr {$vdd_y + 1.5}]
-tap 72.3 $vss_x2 [expr {$ml3_y - 2.8}]
+tap p 72.3 $vss_x2 [expr {$ml3_y - 2.8}]
 
 # MS3: drains on s3, sources on vss, gate bias vbsf out to the right edge
 set ms3_x 76.5
@@ -207,7 +192,7 @@ rect metal2 [expr {$ms3_x + 2.0}] [expr {$ms3_y + 2.7}] 87.5 [expr {$ms3_y + 3.1
 vias 1 [expr {$ms3_x + 2.0}] [expr {$ms3_y + 2.7}] [expr {$ms3_x + 3.5}] [expr {$ms3_y + 3.1}]
 rect metal3 72.5 [expr {$ms3_mid + 0.9}] [expr {$ms3_x + 3.7}] [expr {$ms3_mid + 2.2}]
 rect metal3 [expr {$ms3_x - 3.7}] [expr {$ms3_mid - 2.2}] $vss_x2 [expr {$ms3_mid - 0.9}]
-tap 72.6 $vss_x2 [expr {$ms3_y - 3.3}]
+tap p 72.6 $vss_x2 [expr {$ms3_y - 3.3}]
 
 # s3 on Metal4 from ML3 past MS3 down to the top plate of C4
 rect metal4 72.9 34.8 73.9 [expr {$ml3_mid - 0.9}]
@@ -235,7 +220,7 @@ rect metal5 75.5 [expr {$ml2_y + 2.6}] 77.5 [expr {$c4_y - 5.0}]
 set d2_x 70.0
 rect metal3 $d2_x [expr {$ml2_mid - 2.2}] [expr {$ml2_x + 2.5}] [expr {$ml2_mid - 0.9}]
 rect metal3 [expr {$ml2_x - 2.5}] [expr {$ml2_mid + 0.9}] $vss_x2 [expr {$ml2_mid + 2.2}]
-tap 73.8 $vss_x2 [expr {$ml2_y - 2.8}]
+tap p 73.8 $vss_x2 [expr {$ml2_y - 2.8}]
 
 # R3 from vb2 to g2, beside C4
 place rppd r3 68.75 28.0 w 0.5 l 19.2 bar 0 guard 0

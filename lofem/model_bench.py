@@ -15,6 +15,7 @@ import sys
 import numpy as np
 
 from lofem import model
+from lofem.netlist import BenchError
 from lofem.spectrum import RecordError, bin_of, conversion_gain, line_amplitudes, window
 
 RF_HZ = 7128e6
@@ -36,10 +37,6 @@ METERS = (("xbalun", "d2", "d2_balun"), ("xmixer", "rfp", "rfp_mixer"), ("xmixer
 TIES = {"vdd_lna": "vdd", "vdd_balun": "vdd", "vdd_mixer": "vdd", "vdd_cmfb": "vdd", "vdd_ifbuf": "vdd",
         "vdd_bias": "vdd", "vss": "0", "iref": "ref", "pgate_amp": "pgate", "pgate_load": "pgate",
         "vblop": "vblo", "vblon": "vblo"}
-
-
-class BenchError(Exception):
-    """A simulation or its measurement failed."""
 
 
 def core_instances(root):

@@ -19,7 +19,8 @@ import sys
 import numpy as np
 
 from lofem import model
-from lofem.model_bench import TIES, BenchError, core_instances, echoed, finish, includes, start
+from lofem.model_bench import TIES, core_instances, echoed, finish, includes, start
+from lofem.netlist import BenchError, joined_lines, mos_words, subcircuit
 from lofem.spectrum import RecordError, bin_of, window
 
 RF_HZ = 7128e6
@@ -49,26 +50,10 @@ RF_FIGURES = ("gain_db", "phase_deg", "lna_av_db", "balun_av_db", "lna_r_in_ohms
 ECHOED = RF_FIGURES + ("lo_load_ohms", "if_ohms_real", "if_ohms_imag")
 
 
-def joined_lines(text):
-    lines = []
-    for line in text.split("\n"):
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line.rstrip())
-    return lines
-
-
 def metered_mixer(netlist_path):
     """The sample's mixer as mixer_metered, with the IF end of each quad group on its own port."""
     lines = joined_lines(open(netlist_path).read())
-    starts = [index for index, line in enumerate(lines) if re.match(r"(?i)\.subckt\s+mixer\s", line)]
-    if len(starts) != 1:
-        raise BenchError(f"{netlist_path} holds {len(starts)} mixer subcircuits")
-    first = starts[0]
-    last = next((index for index in range(first, len(lines)) if re.match(r"(?i)\.ends\b", lines[index])), None)
-    if last is None:
-        raise BenchError(f"{netlist_path}: the mixer subcircuit has no .ends")
+    first, last = subcircuit(lines, "mixer", netlist_path)
     body = lines[first + 1:last]
     nets = {word for line in body for word in line.split()}
     clashes = sorted(nets & set(METERED_PORTS[:4]))
@@ -81,8 +66,8 @@ def metered_mixer(netlist_path):
     counts = {port: 0 for _, port in QUAD.values()}
     metered = []
     for line in body:
-        words = line.split()
-        if len(words) > 5 and words[0][0] in "XxMm" and words[5] == "sg13_lv_nmos" and words[2] in ("glp", "gln"):
+        words = mos_words(line)
+        if words and words[5] == "sg13_lv_nmos" and words[2] in ("glp", "gln"):
             ends = (words[1], words[3])
             sources = [net for net in ends if net in ("xp", "xn")]
             if len(sources) != 1:

@@ -48,7 +48,7 @@ set XA 6.0
 set yN 14.0
 set yU [expr {$yN + 6.5}]
 set yL [expr {$yN - 2.0}]
-set yA 31.5
+set yA 27.5
 set yB [expr {$yA + 8.6}]
 set XC [expr {$XA + 102.0}]
 set pitch 2.38
@@ -62,7 +62,9 @@ set pitch 2.38
 set units {MP3 MP4B MP2 MP6 MPTR MPREF MP1 MP4 MP9}
 set drain_of {MP3 vbsf MP4B vbsink MP2 vb2 MP6 vbcg MPTR ptrack MPREF pref MP1 vb1 MP4 vbsink MP9 ibcmfb MP8 vblo MPWA ptat_ref}
 set gate_of {MP3 ptrack MP4B pref MP2 ptrack MP6 pref MPTR ptrack MPREF pref MP1 ptrack MP4 pref MP9 pref MP8 pref MPWA pref}
-set row_tracks {pref vbsink vbcg vblo ibcmfb ptat_ref vb2 vbsf vb1 ptrack}
+# The LNA's three bias lines are kept apart by the two mirror gate nets, which carry about
+# 10 pF of gate and sit still.
+set row_tracks {vbsink vbcg vblo ibcmfb ptat_ref vb2 pref vbsf ptrack vb1}
 set pmos_unit {w 6 l 2 viagate 0 viasrc 100 viadrn 100}
 
 proc stripe {j} {
@@ -155,7 +157,7 @@ proc dummy {row j y up tie} {
 proc rail {y x1 x2} {
     # vdd rail on Metal2 over the n-well tap, below the row
     tap n $x1 $x2 [expr {$y - 0.8}]
-    rect metal2 $x1 [expr {$y - 1.0}] $x2 [expr {$y - 0.6}]
+    rect metal2 $x1 [expr {$y - 1.1}] $x2 [expr {$y - 0.5}]
     for {set x [expr {$x1 + 0.6}]} {$x < $x2 - 0.5} {set x [expr {$x + 2.38}]} {
         cut 1 $x [expr {$y - 0.8}]
     }
@@ -184,7 +186,7 @@ dummy rowB 40 $yB 1 {1 1}
 
 rail $yA [expr {$XA - 1.5}] [expr {$XC + 49.5}]
 rail $yB [expr {$XA - 1.5}] [stripe 41]
-rect metal2 [expr {$XA - 1.5}] [expr {$yA - 1.0}] [expr {$XA - 1.1}] [expr {$yB - 0.6}]
+rect metal2 [expr {$XA - 1.5}] [expr {$yA - 1.1}] [expr {$XA - 0.9}] [expr {$yB - 0.5}]
 
 # ---------------------------------------------------------------------------------------------
 # MP7 and MPT: MPT between the two halves of MP7 (3.44 um fingers), dummies at both ends
@@ -228,8 +230,9 @@ rect metal1 [expr {$mpt_drain - 0.15}] [expr {$yC + 3.6}] [expr {$mpt_drain + 0.
 rise rowC gm_ptat $mpt_drain [dict get $fixed "rowC gm_ptat"]
 rect metal1 [cstripe $mp7a 0] [expr {$yC + 3.89}] [cstripe $mp7b 8] [expr {$yC + 4.2}]
 
-# one n-well under all the PMOS rows
-rect nwell [expr {$XA - 2.0}] [expr {$yA - 1.7}] [expr {$XC + 50.0}] [expr {$yB + 7.3}]
+# one n-well under all the PMOS rows, cut back above row C
+rect nwell [expr {$XA - 2.0}] [expr {$yA - 1.7}] [expr {[stripe 41] + 1.5}] [expr {$yB + 7.3}]
+rect nwell [expr {$XA - 2.0}] [expr {$yA - 1.7}] [expr {$XC + 50.0}] [expr {$yC + 5.0}]
 
 # ---------------------------------------------------------------------------------------------
 # NMOS row: the replicas and the reference mirror on one p-tap rail, gates on top. Each stripe
@@ -338,7 +341,7 @@ puts "nmos row ends at $cursor; widlar $widlar_left to $widlar_right; mntr $mntr
 foreach {x1 x2} $taps {
     tap p $x1 $x2 [expr {$yN - 0.7}]
 }
-rect metal1 [expr {$XA - 1.0}] [expr {$yN - 0.85}] $cursor [expr {$yN - 0.55}]
+rect metal1 [expr {$XA - 1.0}] [expr {$yN - 0.95}] $cursor [expr {$yN - 0.45}]
 set vss_tie [expr {$XA + 0.4}]
 cut 1 $vss_tie [expr {$yN - 0.7}]
 rise lower vss $vss_tie [expr {$yN - 0.7}]

@@ -25,12 +25,11 @@ proc tap {kind x1 x2 y} {
 }
 
 # Wiring is drawn last. A rise is Metal2 from a terminal to its net's Metal3 track in a channel,
-# a strap is Metal4 joining one net's tracks in several channels. Tracks in the rows are fixed;
-# in the NMOS channels each net takes the lowest track that its span leaves free.
+# and a strap is Metal4 joining one net's tracks in several channels. Tracks in the rows are fixed,
+# and in the NMOS channels each net takes the lowest track that its span leaves free.
 set rises {}
 set straps {}
 set fixed [dict create]
-set packed [dict create upper {} lower {}]
 
 proc rise {channel net x y} {
     global rises
@@ -42,7 +41,6 @@ proc strap {net x channels} {
     lappend straps [list $net $x $channels]
 }
 
-# ---------------------------------------------------------------------------------------------
 # floorplan
 set XA 6.0
 set yN 14.0
@@ -53,7 +51,6 @@ set yB [expr {$yA + 8.6}]
 set XC [expr {$XA + 102.0}]
 set pitch 2.38
 
-# ---------------------------------------------------------------------------------------------
 # PMOS mirror array: two rows of 19 two-finger units (6 um fingers, l = 2 um) between dummies.
 # Each unit transistor has two units in each row, at mirrored places, and the second row takes the
 # units in the reverse order, so all nine share one centroid. MP8 takes the middle unit of both
@@ -188,7 +185,6 @@ rail $yA [expr {$XA - 1.5}] [expr {$XC + 49.5}]
 rail $yB [expr {$XA - 1.5}] [stripe 41]
 rect metal2 [expr {$XA - 1.5}] [expr {$yA - 1.1}] [expr {$XA - 0.9}] [expr {$yB - 0.5}]
 
-# ---------------------------------------------------------------------------------------------
 # MP7 and MPT: MPT between the two halves of MP7 (3.44 um fingers), dummies at both ends
 set yC $yA
 set mp7 {w 3.44 l 2 viagate 0 viasrc 100 viadrn 100}
@@ -234,7 +230,6 @@ rect metal1 [cstripe $mp7a 0] [expr {$yC + 3.89}] [cstripe $mp7b 8] [expr {$yC +
 rect nwell [expr {$XA - 2.0}] [expr {$yA - 1.7}] [expr {[stripe 41] + 1.5}] [expr {$yB + 7.3}]
 rect nwell [expr {$XA - 2.0}] [expr {$yA - 1.7}] [expr {$XC + 50.0}] [expr {$yC + 5.0}]
 
-# ---------------------------------------------------------------------------------------------
 # NMOS row: the replicas and the reference mirror on one p-tap rail, gates on top. Each stripe
 # is on vss (Metal1 down to the rail), rises to the channel above or drops to the channel below.
 set down_nets {wsrc lo_mid ptat_src cg_mid cg_feed}
@@ -242,8 +237,8 @@ set cursor $XA
 set row_left $XA
 set taps {}
 
-# nets: stripe nets from the left; gate: bridge (diode), pad (via over the first finger), side
-# (via beyond the right end), or bus (joined by a strip drawn apart)
+# nets lists the stripe nets from the left. The gate is tied by bridge (a diode), pad (a via over
+# the first finger) or side (a via beyond the right end).
 proc nmos {name w l nf nets gate mode {gap 1.4}} {
     global cursor yN down_nets
     set x $cursor
@@ -337,7 +332,6 @@ set mnwb_right [nmos mnwb_right 10 0.5 4 {ptat_src gm_ptat ptat_src gm_ptat ptat
 set widlar_right [expr {$mnwb_right + 0.15 + 0.88 * 4}]
 lappend taps $row_left [expr {$cursor}]
 
-puts "nmos row ends at $cursor; widlar $widlar_left to $widlar_right; mntr $mntr mncm $mncm mnbuf $mnbuf mrcg $mrcg mnvt $mnvt mrlo $mrlo"
 foreach {x1 x2} $taps {
     tap p $x1 $x2 [expr {$yN - 0.7}]
 }
@@ -346,7 +340,6 @@ set vss_tie [expr {$XA + 0.4}]
 cut 1 $vss_tie [expr {$yN - 0.7}]
 rise lower vss $vss_tie [expr {$yN - 0.7}]
 
-# ---------------------------------------------------------------------------------------------
 # rppd bars on their side below the channel, each end rising to its net
 proc bar {name x y l left right} {
     place_corner rppd $name $x $y w 0.5 l $l bar 0 guard 0
@@ -367,7 +360,6 @@ bar rvt [expr {$mnvt + 6.5}] $yR1 6 cg_mid cg_feed
 bar rlo [expr {$mntr + 33.0}] $yR2 75 vss lo_mid
 bar rw [expr {$mnwb_right + 0.15 - 124.67}] $yR3 124 vss ptat_src
 
-# ---------------------------------------------------------------------------------------------
 # straps from the rows to the NMOS channel
 set strap_x [dict create]
 proc joined {net x channels} {
@@ -394,7 +386,6 @@ dict set fixed "railA vdd" [expr {$yA - 0.8}]
 rise railA vdd $vdd_x [expr {$yA - 0.8}]
 joined vdd $vdd_x {railA upper lower}
 
-# ---------------------------------------------------------------------------------------------
 # tracks: spans, packing, then Metal2 rises, Metal3 tracks, Metal4 straps
 set span [dict create]
 proc widen {channel net x} {
@@ -477,7 +468,6 @@ foreach item $straps {
     }
 }
 
-# ---------------------------------------------------------------------------------------------
 # one flat cell, ports labelled on metal in the order of the subcircuit
 flatten bias
 load bias

@@ -1,8 +1,9 @@
 """Noise contributions of the LNA's stages from the noise plot of the lna_noise bench.
 
-The bench writes every vector of its noise plot to an ASCII raw file. The LNA's devices are
-found by the nets at their terminals in the netlist of the run, so a schematic LNA and an
-extracted one, whose fingers are numbered devices of their own, are counted alike. Each
+The bench writes every vector of its noise plot to an ASCII raw file. The LNA's devices and the
+bias replicas that feed it are found by the nets at their terminals in the netlist of the run, so
+a schematic cell and an extracted one, whose fingers are numbered devices of their own, are
+counted alike. Each
 stage's term is its output noise power over the source's, so the terms add up to F - 1.
 """
 
@@ -13,37 +14,44 @@ import sys
 
 import numpy as np
 
+from lofem import netlist
+
 BOLTZMANN = 1.380649e-23
 SOURCE_KELVIN = 290.0
 SOURCE_OHMS = 50.0
 POINTS_HZ = (3.1e9, 5.5e9, 8.0e9)
-LNA = "xdut.xcore.xlna"
+CORE = "xdut.xcore"
 
-# LNA devices by model, gate and channel nets (MOS) or by their two ends (rppd)
-MOS_ROLES = (
-    ("lna_ml1", "g1", {"c1", "src"}),
-    ("lna_mc1", "vdd", {"d1", "c1"}),
-    ("lna_ml3", "d1", {"vdd", "s3"}),
-    ("lna_ms3", "vbsf", {"s3", "vss"}),
-    ("lna_ml2", "g2", {"d2", "vss"}),
-)
-RESISTOR_ROLES = (
-    ("lna_r1", {"vb1", "g1"}),
-    ("lna_r2", {"d1", "vdd"}),
-    ("lna_r3", {"vb2", "g2"}),
-)
-
-# devices outside the LNA, named as in their schematics
-OTHERS = {
-    "bias_mr1": ["onoise_n.xdut.xcore.xbias.xmr1.nsg13_lv_nmos"],
-    "bias_mr2": ["onoise_n.xdut.xcore.xbias.xmr2.nsg13_lv_nmos"],
-    "bias_mr3": ["onoise_n.xdut.xcore.xbias.xmr3.nsg13_lv_nmos"],
-    "bias_mp1": ["onoise_n.xdut.xcore.xbias.xmp1.nsg13_lv_pmos"],
-    "bias_mp2": ["onoise_n.xdut.xcore.xbias.xmp2.nsg13_lv_pmos"],
-    "bias_mp3": ["onoise_n.xdut.xcore.xbias.xmp3.nsg13_lv_pmos"],
+# Devices by cell and role: MOS by model, gate and channel nets, rppd by its two ends. The bias
+# devices are the LNA's replicas and their feeds, whose noise reaches the LNA's gates.
+MOS_ROLES = {
+    "lna": (
+        ("lna_ml1", "sg13_lv_nmos", "g1", {"c1", "src"}),
+        ("lna_mc1", "sg13_lv_nmos", "vdd", {"d1", "c1"}),
+        ("lna_ml3", "sg13_lv_nmos", "d1", {"vdd", "s3"}),
+        ("lna_ms3", "sg13_lv_nmos", "vbsf", {"s3", "vss"}),
+        ("lna_ml2", "sg13_lv_nmos", "g2", {"d2", "vss"}),
+    ),
+    "bias": (
+        ("bias_mr1", "sg13_lv_nmos", "vb1", {"r1_mid", "vss"}),
+        ("bias_mr2", "sg13_lv_nmos", "vb2", {"vb2", "vss"}),
+        ("bias_mr3", "sg13_lv_nmos", "vbsf", {"vbsf", "vss"}),
+        ("bias_mp1", "sg13_lv_pmos", "ptrack", {"vb1", "vdd"}),
+        ("bias_mp2", "sg13_lv_pmos", "ptrack", {"vb2", "vdd"}),
+        ("bias_mp3", "sg13_lv_pmos", "ptrack", {"vbsf", "vdd"}),
+    ),
 }
-for coil in ("lg", "l1", "ls", "ll1", "ll2"):
-    OTHERS[f"coil_{coil}"] = [f"onoise_r.xdut.xcore.x{coil}.rser", f"onoise_r.xdut.xcore.x{coil}.rpar"]
+RESISTOR_ROLES = {
+    "lna": (
+        ("lna_r1", {"vb1", "g1"}),
+        ("lna_r2", {"d1", "vdd"}),
+        ("lna_r3", {"vb2", "g2"}),
+    ),
+    "bias": (),
+}
+
+COILS = {f"coil_{coil}": [f"onoise_r.{CORE}.x{coil}.rser", f"onoise_r.{CORE}.x{coil}.rpar"]
+         for coil in ("lg", "l1", "ls", "ll1", "ll2")}
 
 CONTRIBUTORS = ("lna_ml1", "lna_mc1", "lna_ml3", "lna_ms3", "lna_ml2", "lna_r1", "lna_r2", "lna_r3",
                 "bias_mr1", "bias_mr2", "bias_mr3", "bias_mp1", "bias_mp2", "bias_mp3",
@@ -97,46 +105,40 @@ def subcircuit_devices(path, name):
     """Return (instance, nets, model) of every X line of one subcircuit in a SPICE netlist."""
     if not os.path.isfile(path):
         raise NoiseError(f"{path}: no such netlist")
-    statements = []
-    with open(path) as handle:
-        for line in handle:
-            line = line.strip()
-            if line.startswith("+") and statements:
-                statements[-1] += " " + line[1:]
-            elif line and not line.startswith("*"):
-                statements.append(line)
+    lines = [line.strip().lower() for line in netlist.joined_lines(open(path).read())]
+    lines = [line for line in lines if line and not line.startswith("*")]
+    try:
+        first, last = netlist.subcircuit(lines, name, path)
+    except netlist.BenchError as error:
+        raise NoiseError(str(error)) from error
     devices = []
-    inside = False
-    for statement in statements:
-        words = statement.lower().split()
-        if words[0] == ".subckt":
-            inside = words[1] == name
-        elif words[0] == ".ends":
-            inside = False
-        elif inside and words[0].startswith("x"):
+    for line in lines[first + 1:last]:
+        words = line.split()
+        if words[0].startswith("x"):
             terminals = [word for word in words[1:] if "=" not in word]
             devices.append((words[0], terminals[:-1], terminals[-1]))
-    if not devices:
-        raise NoiseError(f"{path}: no subcircuit {name}")
     return devices
 
 
-def lna_vectors(devices):
-    """Map each LNA role to the noise vectors of its devices."""
-    roles = {role: [] for role, *_ in MOS_ROLES + RESISTOR_ROLES}
-    for instance, nets, model in devices:
-        if model == "sg13_lv_nmos" and len(nets) == 4:
-            drain, gate, source, _ = nets
-            for role, gate_net, channel in MOS_ROLES:
-                if gate == gate_net and {drain, source} == channel:
-                    roles[role].append(f"onoise_n.{LNA}.{instance}.nsg13_lv_nmos")
-        elif model == "rppd" and len(nets) == 3:
-            for role, ends in RESISTOR_ROLES:
-                if set(nets[:2]) == ends:
-                    roles[role].append(f"onoise_n.{LNA}.{instance}.nr1")
+def device_vectors(cells):
+    """Map each LNA and bias role to the noise vectors of its devices, from {cell: devices}."""
+    roles = {}
+    for cell, devices in cells.items():
+        for role, *_ in MOS_ROLES[cell] + RESISTOR_ROLES[cell]:
+            roles[role] = []
+        for instance, nets, model in devices:
+            if model in ("sg13_lv_nmos", "sg13_lv_pmos") and len(nets) == 4:
+                drain, gate, source, _ = nets
+                for role, kind, gate_net, channel in MOS_ROLES[cell]:
+                    if model == kind and gate == gate_net and {drain, source} == channel:
+                        roles[role].append(f"onoise_n.{CORE}.x{cell}.{instance}.n{model}")
+            elif model == "rppd" and len(nets) == 3:
+                for role, ends in RESISTOR_ROLES[cell]:
+                    if set(nets[:2]) == ends:
+                        roles[role].append(f"onoise_n.{CORE}.x{cell}.{instance}.nr1")
     missing = [role for role, vectors in roles.items() if not vectors]
     if missing:
-        raise NoiseError(f"no LNA device found for {', '.join(missing)}")
+        raise NoiseError(f"no device found for {', '.join(missing)}")
     return roles
 
 
@@ -153,7 +155,7 @@ def contributions(vectors, devices):
             raise NoiseError(f"no point at {hertz:.4g} Hz")
         points.append(index)
 
-    sources = {**lna_vectors(devices), **OTHERS}
+    sources = {**device_vectors(devices), **COILS}
     power = {}
     for name in CONTRIBUTORS:
         absent = [vector for vector in sources[name] if vector not in vectors]
@@ -190,13 +192,14 @@ def contributions(vectors, devices):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("record", help="ASCII raw file of the noise plot, relative to $SIGNOFF_DIR when that is set")
-    parser.add_argument("--netlist", default="cells.spice", help="netlist holding the lna subcircuit, relative likewise")
+    parser.add_argument("--netlist", default="cells.spice", help="netlist holding the lna and bias subcircuits, relative likewise")
     arguments = parser.parse_args(argv)
 
     folder = os.environ.get("SIGNOFF_DIR", "")
     try:
         vectors = read_raw(os.path.join(folder, arguments.record))
-        devices = subcircuit_devices(os.path.join(folder, arguments.netlist), "lna")
+        path = os.path.join(folder, arguments.netlist)
+        devices = {cell: subcircuit_devices(path, cell) for cell in ("lna", "bias")}
         figures = contributions(vectors, devices)
     except NoiseError as error:
         print(f"noise: refused: {error}", file=sys.stderr)

@@ -11,19 +11,6 @@ proc cut {level x y} {
     rect via$level [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
-proc tap {kind x1 x2 y} {
-    if {$kind eq "p"} {
-        set diffusion psubdiff
-        set contact psubdiffcont
-    } else {
-        set diffusion nsubdiff
-        set contact nsubdiffcont
-    }
-    rect $diffusion $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
-    rect $contact [expr {$x1 + 0.07}] [expr {$y - 0.08}] [expr {$x2 - 0.07}] [expr {$y + 0.08}]
-    rect metal1 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
-}
-
 # Wiring is drawn last. A rise is Metal2 from a terminal to its net's Metal3 track in a channel,
 # and a strap is Metal4 joining one net's tracks in several channels. Tracks in the rows are fixed,
 # and in the NMOS channels each net takes the lowest track that its span leaves free.
@@ -36,7 +23,7 @@ proc rise {channel net x y} {
     lappend rises [list $channel $net $x $y]
 }
 
-proc strap {net x channels} {
+proc track_strap {net x channels} {
     global straps
     lappend straps [list $net $x $channels]
 }
@@ -365,7 +352,7 @@ set strap_x [dict create]
 proc joined {net x channels} {
     global strap_x
     dict set strap_x $net $x
-    strap $net $x $channels
+    track_strap $net $x $channels
 }
 joined vb1 [expr {$XA + 1.5}] {rowA rowB upper}
 joined vb2 [expr {$XA + 3.4}] {rowA rowB upper}

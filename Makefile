@@ -81,7 +81,11 @@ twotone: netlists lvs-netlists layouts
 # datasheet tables and plots from one signoff run and the datasheet sweeps, outside CI
 # The sweeps' rows only record curves, so their exit 1 is let through, and the scripts
 # refuse a curve that lacks a point.
+# the drawn leaves' own configurations, whose figures the datasheet sets beside the chain's
+LEAF_CONFIGS := lna ifbuf cmfb bias
+
 datasheet: netlists lvs-netlists layouts
+	for leaf in $(LEAF_CONFIGS); do signoff run -j $(SIGNOFF_JOBS) signoff/$$leaf.toml || exit 1; done
 	signoff run -j $(SIGNOFF_JOBS) signoff/lofem.toml
 	signoff sim -j $(DATASHEET_JOBS) datasheet/lofem_datasheet.toml $(DATASHEET_BENCHES) --out build/datasheet/sweeps || test $$? -eq 1
 	python3 datasheet/table.py doc/datasheet.md

@@ -11,6 +11,13 @@ xlo lo_p lo_n losource f=7392e6
 xload if_p if_n ifload
 xdut vdd 0 ref rf_in lo_p lo_n if_p if_n lofem
 
+* The buffer is extracted, so its source's fingers are renumbered. A copy of MSP at MSP's own
+* terminal voltages, driven by controlled sources outside the IP, gives its Vdsat.
+esource_s copy_s 0 vdd 0 1
+esource_g copy_g 0 xdut.xcore.vbbuf 0 1
+esource_d copy_d 0 if_p 0 1
+xsource_copy copy_d copy_g copy_s copy_s sg13_lv_pmos w=80u l=0.5u ng=16 m=1
+
 .control
 set num_threads=1
 
@@ -18,7 +25,7 @@ set num_threads=1
 * The mixer is extracted, so its renumbered loads can't be probed, and only their VSD is printed.
 op
 set quiescent = "$curplot"
-let source_vdsat = max(@n.xdut.xcore.xifbuf.xmsp.nsg13_lv_pmos[vdss], @n.xdut.xcore.xifbuf.xmsn.nsg13_lv_pmos[vdss])
+let source_vdsat = @n.xsource_copy.nsg13_lv_pmos[vdss]
 let output_level = (v(if_p) + v(if_n)) / 2
 echo "ifbuf_source_vdsat_v = $&source_vdsat"
 echo "ifbuf_out_cm_v = $&output_level"

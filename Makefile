@@ -15,7 +15,7 @@ DATASHEET_JOBS ?= 3
 # the model bench runs two ngspice decks at once, so the signoff run takes fewer cores than the sweeps
 SIGNOFF_JOBS ?= 2
 
-.PHONY: all netlists lvs-netlists layouts symbols chain test pytest signoff crossings twotone datasheet clean
+.PHONY: all netlists lvs-netlists layouts symbols chain leaf-cost test pytest signoff crossings twotone datasheet clean
 
 all: chain
 
@@ -69,6 +69,10 @@ crossings: netlists lvs-netlists layouts
 	  signoff sim -j 4 crossings/lofem_crossings.toml $(CROSSING_BENCHES) --corner $$corner --out build/crossings/$$corner || test $$? -eq 1 || exit 1; \
 	done
 	python3 crossings/table.py doc/crossings.md build/signoff/lofem_crossings/report.json $(CROSSINGS:%=build/crossings/%)
+
+# what each drawn leaf's wiring costs the chain's gain at ss_hot and 7920 MHz, outside CI
+leaf-cost: netlists lvs-netlists layouts
+	python3 datasheet/leaf_cost.py doc/leaf_cost.md
 
 # the chain's two-tone IIP3 beside the model's at tt and ss_cold, outside CI
 # The corners run side by side, and the report records a failed run rather than stopping.

@@ -97,11 +97,14 @@ def worst(row, values):
 
 
 def netlist_label(run, bench, model_benches):
-    if bench in model_benches or bench.startswith("model"):
+    if bench.startswith("model"):
         return "model"
     folders = results.run_folders(run, bench)
     cells = results.extracted_cells(next(iter(folders.values())))
-    return "extracted " + " and ".join(sorted(cells)) if cells else "schematic"
+    if not cells:
+        return "schematic"
+    names = sorted(cells)
+    return "extracted " + (names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1])
 
 
 def drawn_words(run, bench):

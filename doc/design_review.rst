@@ -265,3 +265,77 @@ The bias changes of this round (the LNA's tracking current, ML1's replica under 
      - costs margin
      - A 16-sample ``balun_ac`` at ss_hot_bcs, and a lag element that tracks M4's Cgd if it comes out near the limit.
      - crossings
+
+Drawing every leaf
+------------------
+
+The LNA core, the CMFB amplifier, the IF buffer and the bias were drawn after the balun and the mixer, each by its own script in ``layout/`` and judged by its own configuration (``signoff/NAME.toml``) with its drawn neighbours. Rows R28 and R32 come from the review of the plan for this step. The chain's figures before are from ``signoff run signoff/lofem.toml`` at commit 3ffff98, with the balun and the mixer extracted, and after from the run that ``make datasheet`` made at commit 5295edf, with every leaf but the LNA extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R28
+     - Once the CMFB amplifier and the bias are drawn and extracted in the chain, the two planted circuit faults, which edited only the schematics, would no longer reach what the chain simulates.
+     - blocks the fault runs
+     - Each fault patches the schematic and the layout script alike (``tests/faults/swapped_cmfb_inputs.patch`` crosses the pair's gate nets in ``layout/cmfb.tcl``, ``tests/faults/lna_follower_bias.patch`` widens MR3 in ``layout/bias.tcl``), and its build is ``make netlists lvs-netlists layouts``. On a patched copy, LVS still matches and the extracted netlist carries the slip.
+     - ``signoff run signoff/lofem.toml`` fault items ``swapped_cmfb_inputs`` (``function_tt``) and ``lna_follower_bias`` (``model_ip1db``)
+   * - R32
+     - Extracting the CMFB amplifier, the IF buffer and the bias was estimated to cost 0.1 to 0.2 dB at ss_hot and 7920 MHz, more than the margin left before the drawn core's gain was won back.
+     - blocks cg_7920
+     - The three layout keys entered the chain only after every gain row stood at least 17.5 dB at every corner with the balun and mixer extracted (18.62 dB least). Each leaf's cost was then measured on its own: the CMFB amplifier 0.000 dB, the IF buffer −0.042 dB, the bias +0.105 dB, and all three +0.063 dB (18.68 dB). The bias raises the LNA stage's gain by 0.098 dB in ``stage_gain`` while the LNA current falls by 0.2 %, and the cause was not isolated further.
+     - ``make leaf-cost`` (``doc/leaf_cost.md``); conv rows: least gain 18.68 dB (7920 MHz, ss_hot)
+
+The chain before and after, worst corner of each row:
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - before (3ffff98)
+     - after (5295edf)
+   * - cg_3432, cg_5544, cg_7128, cg_7920 (dB)
+     - 19.78, 22.62, 20.74, 18.62
+     - 19.81, 22.65, 20.80, 18.68
+   * - s11 (dB)
+     - −10.03
+     - −10.03
+   * - lna_nf (dB, schematic LNA)
+     - 5.10
+     - 5.09
+   * - balun_gain_mismatch (dB), balun_phase_error (°), 16 samples
+     - 0.48, 3.69
+     - 0.55, 3.81
+   * - compression (dB)
+     - 0.61
+     - 0.62
+   * - cmfb_pm (°)
+     - 69.07
+     - 69.34
+   * - power (mW, tt)
+     - 13.54
+     - 13.53
+   * - bias_branch_error (%)
+     - 9.13
+     - 9.13
+   * - ifbuf_gain (dB, the buffer's own bench)
+     - −1.19
+     - −1.24
+   * - model_ip1db (dBm), model_iip3 (dBm), model_iip2 (dBm)
+     - −23.20, −13.57, 39.30
+     - −23.30, −13.66, 38.24
+
+The balun rows moved because the mismatch draws are handed out in netlist order, so every extracted leaf added to the chain reshuffles the samples. The IF buffer's own row lost 0.05 dB to its wiring, most of it on the follower gates (``doc/notes/ifbuf-layout.md``).
+
+The leaves on their own, each from its own configuration (``signoff run signoff/NAME.toml``, nominal, four corners):
+
+* LNA, S11 −10.78 dB at worst against −9 dB. The extracted LNA's noise figure is 5.36 dB at ss_hot against 5.10 dB for its schematic. About 0.08 dB of that is wiring, mostly 34.7 fF on the cascode node c1 after the contacts were cut back to the middle of each finger. The rest comes from the kit's transistor model, which gives each extracted finger a whole device's gate fringe capacitance (``doc/notes/lna-layout.md``). The specification's noise figure row stays on the schematic LNA, and the extracted figure is recorded beside it without a limit.
+* CMFB amplifier, phase margin 69.27° at worst against 50° (``doc/notes/cmfb-layout.md``).
+* IF buffer, gain −1.24 dB at worst against −1.5 dB. Each 110 µm gate resistor is an array of eight bars in series, which simulates 1.75 % above the single bar (``doc/notes/ifbuf-layout.md``).
+* Bias, branch error 9.13 % at worst against 10 %, equal to the schematic's to the fourth digit. A first drawing of MNWB as 16 fingers of 5 µm matched LVS but cut the Widlar current by 9.8 %, and the row did not see it because it judges vbgm against the Widlar current it measures. MNWB is drawn as the schematic's 8 fingers of 10 µm (``doc/notes/bias-layout.md``).
+
+Drawing the bias turned up one more gap in the benches. Magic numbers an extracted cell's devices finger by finger, so a probe by schematic name finds nothing. ``bias_op`` now meters each branch by its nets (``lofem/bias_bench.py``), ``lna_noise`` finds its contributors by their nets (``lofem/noise.py``), ``sparam`` reads the LNA currents in the coils, and ``compress`` reads the IF buffer's Vdsat from a copy of its current source outside the IP.

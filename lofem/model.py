@@ -3,7 +3,8 @@
 We reduce each of the four stages (lna, balun, mixer, ifbuf) to its voltage gain, its input and
 output resistance, a noise factor and two input-referred intercepts, and cascade them with
 available gains. The mixer's IIP2 and LO feedthrough come from the balun's imbalance at the Gm
-gates and the quad's mismatch. Every stage figure is read from the JSON file of one corner.
+gates and the quad's mismatch, and the image rejection of an I/Q pair from its gain and phase
+imbalance. Every stage figure is read from the JSON file of one corner.
 """
 
 import argparse
@@ -20,6 +21,7 @@ DRIVE_KEYS = {"lna": ("av_db", "r_in_ohms"), "balun": ("av_db",)}
 TOP_KEYS = ("source_ohms", "load_ohms")
 IMBALANCE_KEYS = ("gain_db", "phase_deg", "gm_a2_over_a1", "quad_pair_mismatch", "quad_duty_error",
                   "gm_bias_amps", "gm_current_mismatch", "quad_lo_mismatch", "lo_load_ohms")
+QUADRATURE_KEYS = ("gain_imbalance_db", "phase_error_deg")
 POSITIVE_KEYS = ("source_ohms", "load_ohms", "r_in_ohms", "r_out_ohms", "gm_a2_over_a1",
                  "gm_bias_amps", "lo_load_ohms")
 
@@ -282,6 +284,27 @@ def lo_feedthrough_dbm(imbalance):
     return watts_to_dbm(current ** 2 * imbalance["lo_load_ohms"] / 2)
 
 
+# quadrature
+
+def image_rejection_db(gain_imbalance_db, phase_error_deg):
+    """Image rejection ratio of an I/Q pair from its gain imbalance (dB) and phase error from 90 degrees.
+
+        IRR = (1 + 2 g cos(phi) + g^2) / (1 - 2 g cos(phi) + g^2)
+
+    with g the I/Q amplitude ratio and phi the phase error, the ratio of the wanted to the image
+    output once the two paths are combined in quadrature. B. Razavi, "RF Microelectronics", 2nd
+    ed., Section 4.2.4, "Image-Reject Receivers", on gain and phase mismatch. g and 1/g, and phi
+    and -phi, give the same ratio. A pair in perfect balance rejects the image completely, and we
+    return infinity for it, as a zero denominator.
+    """
+    ratio = 10 ** (gain_imbalance_db / 20)
+    cosine = math.cos(math.radians(phase_error_deg))
+    denominator = 1 - 2 * ratio * cosine + ratio ** 2
+    if denominator <= 0:
+        return math.inf
+    return ratio_to_db((1 + 2 * ratio * cosine + ratio ** 2) / denominator)
+
+
 # parameter file
 
 def number(value, where, path, positive=False):
@@ -348,7 +371,12 @@ def load_parameters(path, imbalance_only=False):
                                      the LO fundamental
         lo_load_ohms          ohm    magnitude of the mixer's differential output impedance at f_LO
 
-    When "imbalance" is present every one of its keys must be given.
+    When "imbalance" is present every one of its keys must be given. The optional object
+    "quadrature" holds the two keys below, both required with it, and gives irr_db:
+
+        key                   unit   meaning
+        gain_imbalance_db     dB     IF line of the I path over that of the Q path
+        phase_error_deg       deg    lag of the Q path's IF line behind the I path's, less 90
 
     With imbalance_only the file need hold no more than corner, source_ohms, stages.lna.av_db,
     stages.lna.r_in_ohms, stages.balun.av_db and the imbalance object, which is then required.
@@ -398,6 +426,9 @@ def load_parameters(path, imbalance_only=False):
     if "imbalance" in data:
         imbalance = section(data, "imbalance", "imbalance", path)
         parameters["imbalance"] = numbers(imbalance, IMBALANCE_KEYS, "imbalance.", path)
+    if "quadrature" in data:
+        quadrature = section(data, "quadrature", "quadrature", path)
+        parameters["quadrature"] = numbers(quadrature, QUADRATURE_KEYS, "quadrature.", path)
     return parameters
 
 
@@ -431,6 +462,9 @@ def chain_figures(parameters):
 
     if "imbalance" in parameters:
         figures.update(imbalance_figures(parameters))
+    if "quadrature" in parameters:
+        quadrature = parameters["quadrature"]
+        figures["irr_db"] = image_rejection_db(quadrature["gain_imbalance_db"], quadrature["phase_error_deg"])
     return figures
 
 

@@ -5,10 +5,12 @@ The bench writes both waveforms on one uniform time grid (ngspice `linearize` th
 after settling, where every tone of the 264 MHz grid falls exactly on a bin, and read
 the bins without a window function. A record is refused unless the RF line is the
 largest line at rf_in, at the level that the available power gives, with the LO line
-well below it, so a bench with LO and RF swapped cannot report a gain.
+well below it, so a bench with LO and RF swapped cannot report a gain. The IF line's phase
+is given too, taken at the window's first sample, so that two records of one run can be compared.
 """
 
 import argparse
+import collections
 import math
 import os
 import sys
@@ -24,6 +26,10 @@ BIN_TOLERANCE = 1e-6
 
 class RecordError(Exception):
     """The record can't give a trustworthy gain."""
+
+
+# the window's sample times, the complex RF line at rf_in and IF line, and the LO line's distance below the RF
+Lines = collections.namedtuple("Lines", "times rf intermediate lo_rejection_db")
 
 
 def read_columns(path, count):
@@ -85,12 +91,20 @@ def window(time, start, length):
     return first, count, step
 
 
+def line_phasors(values):
+    """Complex peak amplitude of every bin of a coherent window.
+
+    The phase is that of a cosine at the window's first sample, so A cos(w t + phi) with t
+    counted from that sample reads A e^{j phi}.
+    """
+    spectrum = 2.0 * np.fft.rfft(values) / len(values)
+    spectrum[0] /= 2.0
+    return spectrum
+
+
 def line_amplitudes(values):
     """Peak amplitude of every bin of a coherent window."""
-    spectrum = np.fft.rfft(values) / len(values)
-    amplitudes = 2.0 * np.abs(spectrum)
-    amplitudes[0] /= 2.0
-    return amplitudes
+    return np.abs(line_phasors(values))
 
 
 def bin_of(frequency, length):
@@ -101,16 +115,17 @@ def bin_of(frequency, length):
     return index
 
 
-def conversion_gain(path, rf_hz, lo_hz, if_hz=264e6, start=30e-9, periods=4, power_dbm=-40.0):
-    """Measure the voltage conversion gain of one record, or raise RecordError."""
+def coherent_lines(path, rf_hz, lo_hz, if_hz=264e6, start=30e-9, periods=4, power_dbm=-40.0):
+    """Check one record and return its Lines, or raise RecordError."""
     time, rf, intermediate = read_record(path)
     length = periods / if_hz
     first, count, step = window(time, start, length)
     if 2.0 * max(rf_hz, lo_hz) * step >= 1.0:
         raise RecordError(f"time step {step:.3g} s does not resolve {max(rf_hz, lo_hz):.4g} Hz")
 
-    rf_lines = line_amplitudes(rf[first:first + count])
-    if_lines = line_amplitudes(intermediate[first:first + count])
+    rf_phasors = line_phasors(rf[first:first + count])
+    if_phasors = line_phasors(intermediate[first:first + count])
+    rf_lines, if_lines = np.abs(rf_phasors), np.abs(if_phasors)
     rf_bin = bin_of(rf_hz, count * step)
     lo_bin = bin_of(lo_hz, count * step)
     if_bin = bin_of(if_hz, count * step)
@@ -131,12 +146,29 @@ def conversion_gain(path, rf_hz, lo_hz, if_hz=264e6, start=30e-9, periods=4, pow
     if if_lines[if_bin] <= 0:
         raise RecordError("no IF line")
 
+    return Lines(time[first:first + count], complex(rf_phasors[rf_bin]), complex(if_phasors[if_bin]), lo_rejection)
+
+
+def if_line(path, rf_hz, lo_hz, if_hz=264e6, start=30e-9, periods=4, power_dbm=-40.0):
+    """Complex IF line of one record in peak volts, phase at the window's first sample, or raise RecordError."""
+    return coherent_lines(path, rf_hz, lo_hz, if_hz, start, periods, power_dbm).intermediate
+
+
+def gain_figures(lines):
+    """Figures of one checked record, if_phase_deg in the record's own window."""
+    rf, intermediate = abs(lines.rf), abs(lines.intermediate)
     return {
-        "cg_db": 20 * math.log10(if_lines[if_bin] / rf_lines[rf_bin]),
-        "rf_in_mv": rf_lines[rf_bin] * 1e3,
-        "if_mv": if_lines[if_bin] * 1e3,
-        "lo_at_rf_in_db": -lo_rejection,
+        "cg_db": 20 * math.log10(intermediate / rf),
+        "rf_in_mv": rf * 1e3,
+        "if_mv": intermediate * 1e3,
+        "lo_at_rf_in_db": -lines.lo_rejection_db,
+        "if_phase_deg": math.degrees(np.angle(lines.intermediate)),
     }
+
+
+def conversion_gain(path, rf_hz, lo_hz, if_hz=264e6, start=30e-9, periods=4, power_dbm=-40.0):
+    """Measure the voltage conversion gain of one record, or raise RecordError."""
+    return gain_figures(coherent_lines(path, rf_hz, lo_hz, if_hz, start, periods, power_dbm))
 
 
 def add_window_arguments(parser):
@@ -148,19 +180,20 @@ def add_window_arguments(parser):
     parser.add_argument("--periods", type=int, default=4, help="IF periods in the window")
 
 
-def record_main(program, description, measure, argv=None, prefix=False):
-    """Command line of a measurement on one wrdata record, which prints name = value lines."""
+def record_main(program, description, measure, argv=None, prefix=False, records=("record",)):
+    """Command line of a measurement on the wrdata records named in records, printing name = value lines."""
     parser = argparse.ArgumentParser(description=description)
-    parser.add_argument("record", help="wrdata file, relative to $SIGNOFF_DIR when that is set")
+    for record in records:
+        parser.add_argument(record, help="wrdata file, relative to $SIGNOFF_DIR when that is set")
     add_window_arguments(parser)
     parser.add_argument("--power", type=float, default=-40.0, help="available RF power in dBm")
     if prefix:
         parser.add_argument("--prefix", default="", help="prefix of the printed figure names")
     arguments = parser.parse_args(argv)
 
-    path = os.path.join(os.environ.get("SIGNOFF_DIR", ""), arguments.record)
+    paths = [os.path.join(os.environ.get("SIGNOFF_DIR", ""), getattr(arguments, record)) for record in records]
     try:
-        figures = measure(path, arguments.rf, arguments.lo, arguments.intermediate,
+        figures = measure(*paths, arguments.rf, arguments.lo, arguments.intermediate,
                           arguments.start, arguments.periods, arguments.power)
     except RecordError as error:
         print(f"{program}: refused: {error}", file=sys.stderr)

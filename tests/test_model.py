@@ -131,6 +131,48 @@ def test_lo_feedthrough_takes_the_worse_sign():
     assert model.lo_feedthrough_dbm(imbalance(current=0.01, quad=-0.01)) == pytest.approx(-50.912, abs=1e-3)
 
 
+# image rejection
+
+@pytest.mark.parametrize("gain_db, phase_deg, expected", [
+    # g = 10^(0.55/20) = 1.06537, cos 1 deg = 0.999848:
+    # (1 + 2.13041 + 1.13501) / (1 - 2.13041 + 1.13501) = 4.26542 / 0.00460, 29.7 dB
+    (0.55, 1.0, 29.7),
+    # g = 10^(0.3/20) = 1.03514, cos 2 deg = 0.999391:
+    # (1 + 2.06902 + 1.07152) / (1 - 2.06902 + 1.07152) = 4.14054 / 0.00250, 32.2 dB
+    (0.3, 2.0, 32.2),
+])
+def test_image_rejection_by_hand(gain_db, phase_deg, expected):
+    assert model.image_rejection_db(gain_db, phase_deg) == pytest.approx(expected, abs=0.05)
+
+
+@pytest.mark.parametrize("gain_db, phase_deg", [(0.55, 1.0), (0.3, 2.0), (1.0, 0.0), (0.0, 3.0)])
+def test_image_rejection_is_even_in_both_imbalances(gain_db, phase_deg):
+    # g and 1/g, phi and -phi
+    expected = model.image_rejection_db(gain_db, phase_deg)
+    assert model.image_rejection_db(-gain_db, phase_deg) == pytest.approx(expected, abs=1e-9)
+    assert model.image_rejection_db(gain_db, -phase_deg) == pytest.approx(expected, abs=1e-9)
+
+
+def test_perfect_balance_rejects_the_image_completely():
+    assert model.image_rejection_db(0.0, 0.0) == math.inf
+    assert model.image_rejection_db(0.0, 0.01) < math.inf
+
+
+def test_model_gives_image_rejection_from_a_quadrature_object(tmp_path):
+    with open(os.path.join(CASES, "model_params.json")) as handle:
+        data = json.load(handle)
+    data["quadrature"] = {"gain_imbalance_db": 0.55, "phase_error_deg": 1.0}
+    path = tmp_path / "params.json"
+    path.write_text(json.dumps(data))
+    figures = model.chain_figures(model.load_parameters(str(path)))
+    assert figures["irr_db"] == pytest.approx(29.7, abs=0.05)
+
+    del data["quadrature"]["phase_error_deg"]
+    path.write_text(json.dumps(data))
+    with pytest.raises(model.ModelError, match="missing quadrature.phase_error_deg"):
+        model.load_parameters(str(path))
+
+
 # parameter file and command line
 
 def test_chain_figures_of_a_known_file():

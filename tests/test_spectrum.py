@@ -1,3 +1,4 @@
+import cmath
 import math
 import os
 import sys
@@ -7,6 +8,7 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "cases"))
 
 from lofem import spectrum
+import tones
 from tones import write_record
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
@@ -104,3 +106,42 @@ def test_command_line_prints_figures(tmp_path, capsys):
     assert spectrum.main([path, "--rf", str(RF), "--lo", str(LO)]) == 0
     line = [text for text in capsys.readouterr().out.splitlines() if text.startswith("cg_db")][0]
     assert float(line.split("=")[1]) == pytest.approx(20 * math.log10(4), abs=0.02)
+
+
+# IF line phase
+
+def window_phase(frequency, phase_deg, first):
+    """Phase of a cosine at the time of the window's first sample, in (-180, 180]."""
+    phase = (phase_deg + 360 * frequency * first) % 360
+    return phase - 360 if phase > 180 else phase
+
+
+@pytest.mark.parametrize("phase_deg", [0.0, 40.0, -135.0])
+def test_if_phase_is_taken_at_the_window_start(tmp_path, phase_deg):
+    path = record(tmp_path, [(RF, MATCHED)], [(IF, 10 * MATCHED, phase_deg)])
+    figures = spectrum.conversion_gain(path, RF, LO)
+    # the sample nearest 30 ns, 0.4 of a step after it
+    first = spectrum.coherent_lines(path, RF, LO).times[0]
+    assert first == pytest.approx(30e-9 + 0.4 * tones.STEP, abs=0.01 * tones.STEP)
+    assert figures["if_phase_deg"] == pytest.approx(window_phase(IF, phase_deg, first), abs=0.01)
+    assert figures["cg_db"] == pytest.approx(20.0, abs=0.02)
+
+
+def test_quadrature_pair_of_known_imbalance(tmp_path):
+    # Q is 0.3 dB below I and lags it by 92 deg
+    i_path = write_record(str(tmp_path / "i.txt"), [(RF, MATCHED)], [(IF, 10 * MATCHED, 25.0)])
+    q_path = write_record(str(tmp_path / "q.txt"), [(RF, MATCHED)], [(IF, 10 * MATCHED * 10 ** (-0.3 / 20), -67.0)])
+    in_phase = spectrum.if_line(i_path, RF, LO)
+    quadrature = spectrum.if_line(q_path, RF, LO)
+    assert 20 * math.log10(abs(in_phase) / abs(quadrature)) == pytest.approx(0.3, abs=1e-3)
+    assert math.degrees(cmath.phase(in_phase / quadrature)) == pytest.approx(92.0, abs=1e-3)
+
+    difference = spectrum.conversion_gain(i_path, RF, LO)["if_phase_deg"] - \
+        spectrum.conversion_gain(q_path, RF, LO)["if_phase_deg"]
+    assert difference % 360 == pytest.approx(92.0, abs=1e-3)
+
+
+def test_if_line_keeps_every_refusal(tmp_path):
+    path = record(tmp_path, [(LO, MATCHED), (RF, MATCHED / 10)], [(IF, 10 * MATCHED)])
+    with pytest.raises(spectrum.RecordError, match="largest line"):
+        spectrum.if_line(path, RF, LO)

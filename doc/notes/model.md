@@ -1,6 +1,6 @@
 # Behavioural model
 
-`lofem/model.py` reduces the chain to four stages (LNA, balun, mixer, IF buffer) and cascades them. Each stage is given by its in-chain voltage gain, its input and output resistance, a noise figure, an input 1 dB compression point and an IIP3, all read from a JSON file that a bench writes for one corner. `python3 -m lofem.model PARAMS.json` prints `cg_db`, `gain_available_db`, `ip1db_dbm`, `iip3_dbm` and `nf_db`, and `iip2_dbm` and `lo_feedthrough_dbm` when the file holds an `imbalance` object. The file format is given in the docstring of `load_parameters`, and a bad file is refused with its name and the key at fault.
+`lofem/model.py` reduces the chain to four stages (LNA, balun, mixer, IF buffer) and cascades them. Each stage is given by its in-chain voltage gain, its input and output resistance, a noise figure, an input 1 dB compression point and an IIP3, all read from a JSON file that a bench writes for one corner. `python3 -m lofem.model PARAMS.json` prints `cg_db`, `gain_available_db`, `ip1db_dbm`, `iip3_dbm` and `nf_db`, and `iip2_dbm` and `lo_feedthrough_dbm` when the file holds an `imbalance` object, and `irr_db` when it holds a `quadrature` object. The file format is given in the docstring of `load_parameters`, and a bad file is refused with its name and the key at fault.
 
 ## Equations
 
@@ -10,11 +10,14 @@ The IIP2 comes from the square-law term of the tailless Gm pair. For two close t
 
 The LO line at the mixer output is (4/π) I (ΔI/I + δq), with I the DC current of each Gm device, ΔI/I their mismatch and δq the mismatch of the two pairs' switching functions at the LO fundamental, again added in magnitude. It is given as power in a resistance equal to the mixer's output impedance at the LO frequency. Note that a switch offset moves the DC and second harmonic of a pair's switching function but not its fundamental, and the balun's RF imbalance carries no DC or LO-rate current, so neither enters the LO line directly.
 
+The image rejection of the quadrature top follows from its I/Q gain ratio g and its phase error φ from 90°, as (1 + 2g cos φ + g²)/(1 − 2g cos φ + g²). It is the same for g and 1/g and for ±φ. `image_rejection_db` holds this equation, and `lofem/iq.py` calls it on the figures that it measures, so the equation is written once. A pair in perfect balance has a zero denominator and gives infinity. For example, 0.55 dB and 1° give g = 1.06537 and a ratio of 4.26542/0.00460, or 29.7 dB, and 0.3 dB and 2° give 32.2 dB. Both pairs are worked by hand in the model's tests.
+
 ## Sources
 
 - H. T. Friis, "Noise figures of radio receivers", Proc. IRE, 1944, for the noise cascade.
 - B. Razavi, "RF Microelectronics", 2nd ed., chapter "Basic Concepts in RF Design", sections "Effects of Nonlinearity" (gain compression, intermodulation, cascaded nonlinear stages) and "Noise" (noise figure of cascaded stages).
 - B. Razavi, "RF Microelectronics", 2nd ed., chapter "Transceiver Architectures", the direct-conversion receiver's "Even-Order Distortion", and chapter "Mixers", section "General Considerations", on port-to-port feedthrough.
+- B. Razavi, "RF Microelectronics", 2nd ed., Section 4.2.4, "Image-Reject Receivers", on the image rejection of a quadrature pair with gain and phase mismatch.
 - D. Manstretta, M. Brandolini, F. Svelto, "Second-order intermodulation mechanisms in CMOS downconverters", IEEE JSSC 2003, on IM2 from the transconductor leaking through switching-stage mismatch.
 
 The project holds no copy of these sources, and they are cited by their published titles and sections.

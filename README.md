@@ -77,7 +77,7 @@ The extracted LNA reads higher noise than its schematic, 5.36 against 5.10 dB at
 
 The CMFB amplifier, the IF buffer and the bias entered the chain extracted once the extracted chain held every gain row 1.5 dB above its limit. Their cost at ss_hot and 7920 MHz, from `signoff sim CONFIG conv_7920 --corner ss_hot` with each layout added on its own to the chain that had only the balun and the mixer extracted (18.62 dB), is 0.000 dB for the CMFB amplifier, 0.042 dB for the IF buffer and a gain of 0.105 dB for the bias, 18.68 dB with all three (`doc/design_review.rst`, row R32).
 
-The crossing corners (fast MOS hot at low supply, and slow or fast MOS against the opposite passives) are run outside CI by `make crossings`, which writes `doc/crossings.md`. The chain's two-tone IIP3 (7128 and 7138 MHz at three levels a tone) is run outside CI by `make twotone` at tt and ss_cold, and `doc/twotone.md` gives it beside the model's. The two-tone IIP3 of the chain, with every leaf but the LNA extracted, is −16.30 dBm at tt and −17.74 dBm at ss_cold (`make twotone` at 5295edf, whose later changes in the checkout were documents only), 3.1 and 5.8 dB below the model's, and the datasheet quotes it as the IP's IIP3. The model's IIP3 in the table is the specification's stretch row, which the model meets, while the chain's own two-tone figure stays below its −15 dBm.
+The crossing corners (fast MOS hot at low supply, and slow or fast MOS against the opposite passives) are run outside CI by `make crossings`, which writes `doc/crossings.md`. The chain's two-tone IIP3 (7128 and 7138 MHz at three levels a tone) is run outside CI by `make twotone` at tt and ss_cold, and `doc/twotone.md` gives it beside the model's. The two-tone IIP3 of the chain, with every leaf but the LNA extracted, is −16.30 dBm at tt and −17.74 dBm at ss_cold (`make twotone` at 5295edf, whose later changes in the checkout were documents only), 3.1 and 5.8 dB below the model's, and the datasheet quotes it as the IP's IIP3. The model's IIP3 in the table is the specification's stretch row, which the model meets, while the chain's own two-tone figure stays below its −15 dBm. The model's IIP2 in the table is likewise the stretch row's, and on transistors the chain's two-tone IIP2 at tt is below +25 dBm even with no mismatch.
 
 The supply bench gives each block's current at tt against the budget of the specification, with every leaf but the LNA extracted (`supply` and `bias_op` at tt in the `signoff run signoff/lofem.toml` that `make datasheet` made at commit 5295edf). `supply` gives the bias cell's own 0.30 mA, and `bias_op` adds the 50 µA reference to it:
 
@@ -110,7 +110,7 @@ Two cells depart from the plan, and `doc/design_review.rst` keeps their review. 
 | iref | input | 50 µA reference current, sourced from vdd by the system |
 | rf_in | input | single-ended RF, 50 Ω |
 | lo_p, lo_n | input | differential LO, 0 dBm from 2 × 50 Ω, 264 MHz above the RF, no on-chip termination |
-| if_p, if_n | output | differential IF, loaded by 0.5 pF a side, resting at 0.54 V (ff_cold) to 0.66 V (ss_cold), from `compress` (`ifbuf_out_cm_v`) |
+| if_p, if_n | output | differential IF, loaded by 0.5 pF a side, resting at 0.54 V (ff_cold) to 0.66 V (ss_cold) at the four sign-off corners, and below 0.54 V with fast MOS at room temperature and above, from `compress` (`ifbuf_out_cm_v`) |
 
 ## Placing LOFEM in a schematic
 

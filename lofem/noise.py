@@ -101,14 +101,18 @@ def read_raw(path):
     return vectors
 
 
-def subcircuit_devices(path, name):
-    """Return (instance, nets, model) of every X line of one subcircuit in a SPICE netlist."""
-    if not os.path.isfile(path):
-        raise NoiseError(f"{path}: no such netlist")
-    lines = [line.strip().lower() for line in netlist.joined_lines(open(path).read())]
+def subcircuit_devices(paths, name):
+    """Return (instance, nets, model) of every X line of one subcircuit, which the SPICE netlists
+    given (one path or a list, read as one deck) must define exactly once."""
+    paths = [paths] if isinstance(paths, str) else list(paths)
+    lines = []
+    for path in paths:
+        if not os.path.isfile(path):
+            raise NoiseError(f"{path}: no such netlist")
+        lines += [line.strip().lower() for line in netlist.joined_lines(open(path).read())]
     lines = [line for line in lines if line and not line.startswith("*")]
     try:
-        first, last = netlist.subcircuit(lines, name, path)
+        first, last = netlist.subcircuit(lines, name, " and ".join(paths))
     except netlist.BenchError as error:
         raise NoiseError(str(error)) from error
     devices = []
@@ -192,14 +196,18 @@ def contributions(vectors, devices):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("record", help="ASCII raw file of the noise plot, relative to $SIGNOFF_DIR when that is set")
-    parser.add_argument("--netlist", default="cells.spice", help="netlist holding the lna and bias subcircuits, relative likewise")
+    parser.add_argument("--netlist", default="cells.spice", help="netlist of the run's cells, relative likewise")
+    parser.add_argument("--include", action="append", default=[],
+                        help="a SPICE file that the configuration includes beside its cells, relative to the "
+                             "project's root where the script starts (repeatable); the lna and bias subcircuits "
+                             "must each be defined once in the netlist and these files together")
     arguments = parser.parse_args(argv)
 
     folder = os.environ.get("SIGNOFF_DIR", "")
     try:
         vectors = read_raw(os.path.join(folder, arguments.record))
-        path = os.path.join(folder, arguments.netlist)
-        devices = {cell: subcircuit_devices(path, cell) for cell in ("lna", "bias")}
+        paths = [os.path.join(folder, arguments.netlist)] + arguments.include
+        devices = {cell: subcircuit_devices(paths, cell) for cell in ("lna", "bias")}
         figures = contributions(vectors, devices)
     except NoiseError as error:
         print(f"noise: refused: {error}", file=sys.stderr)

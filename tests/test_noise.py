@@ -137,3 +137,29 @@ def test_missing_vector_refused(tmp_path):
     vectors = noise.read_raw(write_raw(tmp_path / "noise.raw", vectors))
     with pytest.raises(noise.NoiseError, match="xls.rser"):
         noise.contributions(vectors, devices(netlist))
+
+
+def test_bias_from_an_included_netlist(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(SCHEMATIC)
+    included = tmp_path / "bias.spice"
+    included.write_text(BIAS)
+    with pytest.raises(noise.NoiseError, match="0 bias subcircuits"):
+        noise.subcircuit_devices(str(cells), "bias")
+    both = {cell: noise.subcircuit_devices([str(cells), str(included)], cell) for cell in ("lna", "bias")}
+    assert both == devices_of(tmp_path, SCHEMATIC + BIAS)
+
+
+def test_bias_defined_twice_refused(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(SCHEMATIC + BIAS)
+    included = tmp_path / "bias.spice"
+    included.write_text(BIAS)
+    with pytest.raises(noise.NoiseError, match="2 bias subcircuits"):
+        noise.subcircuit_devices([str(cells), str(included)], "bias")
+
+
+def devices_of(folder, text):
+    path = folder / "one.spice"
+    path.write_text(text)
+    return devices(path)

@@ -15,7 +15,7 @@ DATASHEET_JOBS ?= 3
 # the model bench runs two ngspice decks at once, so the signoff run takes fewer cores than the sweeps
 SIGNOFF_JOBS ?= 2
 
-.PHONY: all netlists lvs-netlists layouts symbols chain leaf-cost test pytest signoff crossings twotone datasheet clean
+.PHONY: all netlists lvs-netlists layouts symbols chain leaf-cost test pytest wide-space signoff crossings twotone datasheet clean
 
 all: chain
 
@@ -51,10 +51,15 @@ symbols:
 chain: netlists lvs-netlists layouts
 	signoff sim signoff/lofem.toml conv_7128 --corner tt
 
-test: pytest signoff
+test: pytest wide-space signoff
 
 pytest:
 	python3 -m pytest -q tests
+
+# the kit's rules on the space beside wide metal lines, which the kit's KLayout deck in
+# signoff's drc check does not report where both lines are wide (layout/wide_space.py)
+wide-space: layouts
+	python3 layout/wide_space.py $(GDS)
 
 signoff: netlists lvs-netlists layouts
 	@status=0; for config in $(filter-out %.limits.toml,$(CONFIGS)); do \

@@ -51,11 +51,13 @@ foreach x {1.25 9.32 11.73 22.44} {
 # Strip nets: each metal1 strip reaches its metal3 bar through a short via stack.
 # The strips cover 40% of the finger and carry no metal2 of their own, because full
 # strips coupled outp to src and outn to vss enough to skew the outputs by 5 deg.
-set bars {src {1.53 2.03} vss {2.25 2.75} out {2.97 3.47}}
+set bars {src {1.53 2.03} vss {2.27 2.73} out {2.97 3.47}}
+# The metal2 pad of a strip is 0.5 um tall whatever its bar, for M2.d's 0.144 um2.
 proc tap_strip {x net} {
     global Y0 bars
     lassign [dict get $bars $net] lo hi
-    rect metal2 [expr {$x - 0.15}] [expr {$Y0 + $lo}] [expr {$x + 0.15}] [expr {$Y0 + $hi}]
+    set mid [expr {($lo + $hi) / 2.0}]
+    rect metal2 [expr {$x - 0.15}] [expr {$Y0 + $mid - 0.25}] [expr {$x + 0.15}] [expr {$Y0 + $mid + 0.25}]
     stack 1 3 [expr {$x - 0.1}] [expr {$Y0 + $lo}] [expr {$x + 0.1}] [expr {$Y0 + $hi}]
 }
 foreach x {1.25 1.76 9.32 9.83} {
@@ -75,9 +77,11 @@ for {set k 0} {$k <= 22} {incr k} {
     }
 }
 
-# Metal3 bars across the row, vss between src and the outputs as a shield
+# Metal3 bars across the row, vss between src and the outputs as a shield. The vss bar
+# is 0.46 um so that it stands 0.24 um from src and from the outputs, the space that
+# the kit's rule Mn.e sets beside a line wider than 0.39 um over a run of more than 1 um.
 rect metal3 [expr {$X0 + 2.33}] [expr {$Y0 + 0.9}] [expr {$X0 + 22.08}] [expr {$Y0 + 2.03}]
-rect metal3 3.5 [expr {$Y0 + 2.25}] [expr {$X0 + 23.1}] [expr {$Y0 + 2.75}]
+rect metal3 3.5 [expr {$Y0 + 2.27}] [expr {$X0 + 23.1}] [expr {$Y0 + 2.73}]
 rect metal3 [expr {$X0 + 2.84}] [expr {$Y0 + 2.97}] [expr {$X0 + 8.24}] [expr {$Y0 + 3.47}]
 rect metal3 [expr {$X0 + 13.62}] [expr {$Y0 + 2.97}] [expr {$X0 + 21.06}] [expr {$Y0 + 3.47}]
 
@@ -157,7 +161,7 @@ rect metal2 1.0 17.4 2.0 [expr {$Y0 + 5.7}]
 rect metal5 0.4 17.0 2.8 19.0
 rect metal6 0.4 17.0 9.5 19.0
 stack 2 6 0.8 17.4 2.4 18.6
-rect metal3 3.5 30.2 5.5 [expr {$Y0 + 2.75}]
+rect metal3 3.5 30.2 5.5 [expr {$Y0 + 2.73}]
 rect metal5 3.3 30.0 8.2 32.0
 stack 3 5 3.7 30.2 5.3 31.8
 

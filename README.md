@@ -122,7 +122,7 @@ Leaf cells are xschem schematics in `xschem/`, netlisted as subcircuits into `bu
 
 Benches are plain ngspice decks in `benches/`, and `signoff/lofem.toml` lists them. Each includes the top level itself, so that signoff finds the leaf cells it must supply. `lofem/spectrum.py` measures the conversion gain from a coherent transient record and refuses a record whose largest line at rf_in is not the RF at its available level, or whose LO line at rf_in is within 20 dB of it, so a bench with LO and RF swapped cannot report a gain. It also gives the IF line's phase at the window's first sample. `lofem/iq.py` takes the I and Q records of one run of the quadrature top and prints each path's gain, the I/Q gain imbalance, the phase error and the image rejection that they give. It refuses a pair whose Q line leads the I line, which is what LO phases swapped between the two LO ports give. `lofem/compression.py` takes two such records at −45 and −25 dBm. `lofem/stages.py` reads the record of the `stage_gain` bench, which has no row, and prints the gain of the LNA, the balun, the mixer and the IF buffer at 7920 MHz. `lofem/noise.py` reads the noise plot that `lna_noise` writes and prints each contributor's share, finding the LNA's devices and the bias replicas that feed it by their nets, so that it works on extracted cells too. Extracted cells number their devices finger by finger, so no bench probes a device by its schematic name. `bias_op` is a command bench, `lofem/bias_bench.py`, which finds each bias branch in the cell's netlist by its nets, puts a 0 V meter in its drain and runs `benches/bias_op.sp`, and `compress` reads the IF buffer's Vdsat from a copy of its current source held at the same terminal voltages outside the IP. The planted circuit faults are `tests/faults/swapped_cmfb_inputs.patch`, the CMFB amplifier's inputs swapped so that the loop has positive feedback, which `function_tt` must catch, and `tests/faults/lna_follower_bias.patch`, the LNA follower's bias diode in the bias cell drawn ten times wide, which must pull the model's IP1dB below its limit (`model_ip1db`). Both blocks are drawn, so each patch changes the schematic and the layout script alike and its build remakes the netlists and the layouts, so that LVS still matches and the chain simulates the slip extracted. The behavioural model is `lofem/model.py`, fed by the command benches `lofem/model_bench.py` and `lofem/model_mismatch_bench.py`. `datasheet/` holds the datasheet's scripts and its sweeps, and `twotone/` the two-tone run.
 
-Each leaf is drawn by `layout/NAME.tcl`, a Magic script that places the kit's generated devices and wires them by hand with the drawing procedures of `layout/common.tcl`. `make layouts` runs them into `build/layout/`, and `layout/finish_gds.py` adds the EXTBlock layer that Magic leaves off the rppd resistors. `make lvs-netlists` writes the same cells without their estimated wire loads for LVS. `signoff/NAME.toml` checks each drawn leaf with the cells around it, and `signoff/common/corners.toml` holds the kit and the four corners that the leaves' own configurations share. `signoff/lofem.toml` names the layouts of every leaf but the LNA, so the chain simulates their extracted netlists. The planted layout fault `tests/faults/mixer_swapped_drain.patch` crosses the drains of the second Gm row, which LVS must refuse. Design notes are in `doc/notes/` and the review table in `doc/design_review.rst`.
+Each leaf is drawn by `layout/NAME.tcl`, a Magic script that places the kit's generated devices and wires them by hand with the drawing procedures of `layout/common.tcl`. `make layouts` runs them into `build/layout/`, and `layout/finish_gds.py` adds the EXTBlock layer that Magic leaves off the rppd resistors. `make lvs-netlists` writes the same cells without their estimated wire loads for LVS. `signoff/NAME.toml` checks each drawn leaf with the cells around it, and `signoff/common/corners.toml` holds the kit and the four corners that the leaves' own configurations share. `signoff/lofem.toml` names the layouts of every leaf but the LNA, so the chain simulates their extracted netlists. The planted layout fault `tests/faults/mixer_swapped_drain.patch` crosses the drains of the second Gm row, which LVS must refuse. `make wide-space` runs `layout/wide_space.py` on every layout: it measures the kit's rules on the space beside wide metal lines (M1.e, M1.f, Mn.e, Mn.f and TM2.bR), which the kit's KLayout deck in signoff's drc check does not report where both lines are wide, and it fails on any marker (`doc/notes/balun-wide-space.md`). Design notes are in `doc/notes/` and the review table in `doc/design_review.rst`.
 
 ## Building and testing
 
@@ -131,7 +131,7 @@ The project needs xschem, ngspice, Magic, Python 3 with NumPy, pytest and the kl
 ```
 make            # netlist the schematics, draw the leaves, print the chain's gain at 7128 MHz, typical corner
 make symbols    # rewrite the xschem symbols of the leaves and the IP from their schematics and the SPICE top
-make test       # pytest, then signoff run on every configuration in signoff/
+make test       # pytest, the wide-line space check on every layout, then signoff run on every configuration in signoff/
 make crossings  # each block's shortest testbench at the crossing corners, into doc/crossings.md
 make twotone    # the chain's two-tone IIP3 at tt and ss_cold beside the model's, into doc/twotone.md and doc/twotone.csv (about an hour)
 make datasheet  # the leaves' and the chain's signoff runs, then the datasheet sweeps, into doc/datasheet.md, doc/plots/ and the results tables above (about an hour, after make twotone)

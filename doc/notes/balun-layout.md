@@ -24,7 +24,7 @@ The cap_cmim generator in Magic stops at 30 µm a side, so the script raises its
 
 Every finger is 5 µm wide and 0.13 µm long. M4 (8 fingers) and M5 (12 fingers) are built from two-finger units that share their `vss` sources, in the order B A B A B B A B A B (A is M4, B is M5). The pattern is mirror symmetric, so both devices have their centroid at the middle of the row. M4 takes its gate contacts on top and M5 at the bottom, so `g4` and `vbsink` each have a gate bar of their own. M3 is a single 12-finger device to the left of this group, at the same orientation and finger pitch. Each group has a one-finger dummy at both ends with gate, source and drain on `vss`, and substrate taps sit at both ends of the row and between the groups.
 
-The strips are wired on three Metal3 bars across the row, with `src` at the bottom, `vss` in the middle and the outputs on top. We put `vss` between `src` and the outputs on purpose, because the `src` bar next to `outn` added 1.5 fF that fed the input straight into the CS output.
+The strips are wired on three Metal3 bars across the row, with `src` at the bottom, `vss` in the middle and the outputs on top. We put `vss` between `src` and the outputs on purpose, because the `src` bar next to `outn` added 1.5 fF that fed the input straight into the CS output. The `vss` bar is 0.46 µm wide, so that it stands 0.24 µm from its wider neighbours, the space that rule Mn.e sets beside a line wider than 0.39 µm (see the note on the wide-line space).
 
 ## Problems on the way
 

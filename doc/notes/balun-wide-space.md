@@ -11,4 +11,4 @@ The `vss` bar is now 0.46 µm wide (2.27 to 2.73 µm above the diffusion instead
 
 `layout/wide_space.py` measures the five wide-line rules directly on every drawn leaf, and `make test` runs it as `make wide-space` after the layouts are built; it exits 1 on any marker. Its tests in `tests/test_wide_space.py` use small layouts with known answers.
 
-`signoff run signoff/balun.toml` gives SIGNOFF PASS before and after the change. Its worst gain mismatch moved from 0.4817 to 0.4820 dB (tt, sample 13) and its worst phase error from 3.6945° to 3.6925° (ss_hot, sample 11), both over 16 samples at each of the four corners. The kit's deck (`run_drc.py` with `--no_density`) reports no error on the new layout, and `layout/wide_space.py` finds no marker in any of the six layouts.
+`signoff run signoff/balun.toml` gives SIGNOFF PASS before the change (at fcd7648) and after it (at a138cc5, the run of `.ci/run`). Its worst gain mismatch moved from 0.4817 to 0.4820 dB (tt, sample 13) and its worst phase error from 3.6945° to 3.6925° (ss_hot, sample 11), both over 16 samples at each of the four corners. The kit's deck (`run_drc.py` with `--no_density`) reports no error on the new balun; it was not run on the other five layouts, which pass signoff's drc check. `layout/wide_space.py` finds no marker in any of the six layouts.
